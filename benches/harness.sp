@@ -1,0 +1,45 @@
+* ------------------------------------------------------------------------------
+* harness.sp : supplies, clock, enable, source and load of the filter
+* ------------------------------------------------------------------------------
+* Included by the whole-filter decks, which set the tone parameters first.
+
+.include ../spice/araleap.sp
+
+.param dvdd=1.2
+.param clock_hz=8e6
+.param enable_s=100n
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vavss avss 0 0
+
+* ------------------------------------------------------------------------------
+* Clock through 50 Ohm, enable through 1 kOhm
+* ------------------------------------------------------------------------------
+* The clock's first rising edge is at 125 ns, so end-of-phase-2 samples fall on
+* whole clock periods.
+vclock clock_source 0 pulse(0 {vdd} {0.5/clock_hz - 0.5n} 1n 1n {0.5/clock_hz - 1n} {1/clock_hz})
+rclock clock_source clk 50
+venable enable_source 0 pwl(0 0 {enable_s} 0 {enable_s + 1n} {dvdd})
+renable enable_source en 1k
+
+* ------------------------------------------------------------------------------
+* Differential source, two tones, 1 kOhm per side
+* ------------------------------------------------------------------------------
+vinp1 inp inp_mid dc 0 sin(0 {tone1_vpp/4} {tone1_hz})
+vinp2 inp_mid 0 dc {vdd/2} sin(0 {tone2_vpp/4} {tone2_hz})
+vinn1 inn inn_mid dc 0 sin(0 {-tone1_vpp/4} {tone1_hz})
+vinn2 inn_mid 0 dc {vdd/2} sin(0 {-tone2_vpp/4} {tone2_hz})
+rinp inp pin_inp 1k
+rinn inn pin_inn 1k
+
+* ------------------------------------------------------------------------------
+* Filter and its load
+* ------------------------------------------------------------------------------
+xdut avdd dvdd avss pin_inp pin_inn outp outn clk en ready araleap
+cloadp outp 0 1p
+cloadn outn 0 1p
+cready ready 0 20f

@@ -1,0 +1,145 @@
+# ------------------------------------------------------------------------------
+# measure.py : tone gains from end-of-phase samples of a transient
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform file
+# ------------------------------------------------------------------------------
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: first line names no time column")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if len(rows) < 10:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable row ({error})") from None
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} names")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: non-finite values or time running backwards")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+# ------------------------------------------------------------------------------
+# Sampling and tones
+# ------------------------------------------------------------------------------
+
+def rising_edges(time, clock, threshold):
+    """Times at which clock crosses threshold upwards, interpolated."""
+    above = clock >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample(time, values, instants):
+    if instants.size == 0 or instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError("sample instants lie outside the waveform")
+    return np.interp(instants, time, values)
+
+
+def tone(samples, rate_hz, frequency_hz):
+    """Complex amplitude of a tone over a record of whole cycles (rectangular window, exact for coherent tones)."""
+    count = samples.size
+    cycles = frequency_hz * count / rate_hz
+    if count < 8 or abs(cycles - round(cycles)) > 1e-6 or round(cycles) == 0:
+        raise MeasureError(f"a record of {count} samples at {rate_hz:g} Hz holds {cycles:g} cycles of {frequency_hz:g} Hz, not a whole number")
+    phase = np.exp(-2j * np.pi * frequency_hz * np.arange(count) / rate_hz)
+    return 2 * np.sum((samples - np.mean(samples)) * phase) / count
+
+
+def aliased(frequency_hz, rate_hz):
+    folded = math.fmod(frequency_hz, rate_hz)
+    return min(folded, rate_hz - folded)
+
+
+def record(waves, start_s, stop_s, threshold, early_s=2e-9):
+    """Output and input differences sampled just before each clock rising edge (end of phase 2) within the window."""
+    for name in ("clk", "outp", "outn", "inp", "inn"):
+        if name not in waves:
+            raise MeasureError(f"waveform file has no column {name}")
+    edges = rising_edges(waves["time"], waves["clk"], threshold)
+    edges = edges[(edges > start_s) & (edges <= stop_s + 1e-12)]
+    if edges.size < 16:
+        raise MeasureError(f"only {edges.size} clock edges between {start_s:g} s and {stop_s:g} s")
+    period = np.median(np.diff(edges))
+    if np.max(np.abs(np.diff(edges) - period)) > 0.01 * period:
+        raise MeasureError("clock edges are not evenly spaced")
+    instants = edges - early_s
+    output = sample(waves["time"], waves["outp"] - waves["outn"], instants)
+    source = sample(waves["time"], waves["inp"] - waves["inn"], instants)
+    return output, source, 1 / period
+
+
+def gain_db(output, source, rate_hz, frequency_hz):
+    """Output tone over source tone. Both are sampled, so a tone above rate/2 is read at its alias in both."""
+    frequency_hz = aliased(frequency_hz, rate_hz)
+    reference = abs(tone(source, rate_hz, frequency_hz))
+    if reference <= 1e-12:
+        raise MeasureError("the source tone is absent")
+    return 20 * np.log10(max(abs(tone(output, rate_hz, frequency_hz)), 1e-15) / reference)
+
+
+def thd_db(output, rate_hz, frequency_hz, harmonics=5):
+    fundamental = abs(tone(output, rate_hz, frequency_hz))
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    power = sum(abs(tone(output, rate_hz, aliased(k * frequency_hz, rate_hz))) ** 2 for k in range(2, harmonics + 1))
+    return 10 * np.log10(max(power, 1e-30) / fundamental**2)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures from a whole-filter transient")
+    parser.add_argument("figure", choices=["gain", "attenuation", "thd"])
+    parser.add_argument("--file", default="samples.txt", help="wrdata file, relative to SIGNOFF_DIR when set")
+    parser.add_argument("--start", type=float, required=True, help="record start, s")
+    parser.add_argument("--stop", type=float, required=True, help="record stop, s")
+    parser.add_argument("--tone", type=float, required=True, help="tone, Hz")
+    parser.add_argument("--second", type=float, help="second tone, Hz (attenuation)")
+    parser.add_argument("--threshold", type=float, required=True, help="clock threshold, V")
+    parser.add_argument("--name", required=True, help="name of the printed figure")
+    arguments = parser.parse_args(argv)
+
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        waves = read_waveforms(folder / arguments.file)
+        output, source, rate = record(waves, arguments.start, arguments.stop, arguments.threshold)
+        if arguments.figure == "gain":
+            value = gain_db(output, source, rate, arguments.tone)
+        elif arguments.figure == "attenuation":
+            if not arguments.second:
+                raise MeasureError("attenuation needs --second")
+            value = gain_db(output, source, rate, arguments.tone) - gain_db(output, source, rate, arguments.second)
+        else:
+            value = thd_db(output, rate, arguments.tone)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    print(f"{arguments.name} = {value:.6g}")
+    return 0

@@ -1,0 +1,96 @@
+* ------------------------------------------------------------------------------
+* bias.sp : constant-gm reference, start-up and VCM divider
+* ------------------------------------------------------------------------------
+* Junction areas of every MOS come from the kit subcircuit, computed from ng.
+
+.subckt bias en enb ibias1 ibias2 ibias3 ibias4 ibias5 vcm avdd avss
+
+* ------------------------------------------------------------------------------
+* Constant-gm core
+* ------------------------------------------------------------------------------
+
+xm1  nbias nbias avss  avss sg13_hv_nmos w=20u l=2u ng=2    $ unit device, 0.2 V overdrive
+xm2  pbias nbias degen avss sg13_hv_nmos w=80u l=2u ng=8    $ four units
+xm3  pbias pbias avdd  avdd sg13_hv_pmos w=32u l=2u ng=4
+xm4  nbias pbias avdd  avdd sg13_hv_pmos w=32u l=2u ng=4
+xr1  degen avss avss rppd w=1u l=20u                         $ sets gm of xm1 near 1/R
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+
+* The pull-up is a long device so that it costs about 1 uA once the core runs.
+xm5  kick  enb   avdd  avdd sg13_hv_pmos w=0.5u l=40u
+xm6  kick  nbias avss  avss sg13_hv_nmos w=4u l=2u          $ one fifth of xm1
+xm7  pbias kick  avss  avss sg13_hv_nmos w=2u l=0.5u
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+
+xm8  pbias en    avdd  avdd sg13_hv_pmos w=1u l=0.5u
+xm9  nbias enb   avss  avss sg13_hv_nmos w=1u l=0.5u
+xm10 kick  enb   avss  avss sg13_hv_nmos w=1u l=0.5u
+
+* ------------------------------------------------------------------------------
+* Output mirrors
+* ------------------------------------------------------------------------------
+
+xm11 ibias1 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2
+xm12 ibias2 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2
+xm13 ibias3 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2
+xm14 ibias4 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2
+xm15 ibias5 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2
+
+* ------------------------------------------------------------------------------
+* VCM divider
+* ------------------------------------------------------------------------------
+
+xm16 top    enb  avdd  avdd sg13_hv_pmos w=20u l=0.5u ng=4
+xr2  top    vcm  avss  rhigh w=1u l=18u
+xr3  vcm    bottom avss rhigh w=1u l=18u
+xm17 bottom en   avss  avss sg13_hv_nmos w=5u l=0.5u ng=2
+
+* decoupling, 40 units of 50 fF
+xc1  vcm avss cap_cmim w=5.77u l=5.77u
+xc2  vcm avss cap_cmim w=5.77u l=5.77u
+xc3  vcm avss cap_cmim w=5.77u l=5.77u
+xc4  vcm avss cap_cmim w=5.77u l=5.77u
+xc5  vcm avss cap_cmim w=5.77u l=5.77u
+xc6  vcm avss cap_cmim w=5.77u l=5.77u
+xc7  vcm avss cap_cmim w=5.77u l=5.77u
+xc8  vcm avss cap_cmim w=5.77u l=5.77u
+xc9  vcm avss cap_cmim w=5.77u l=5.77u
+xc10 vcm avss cap_cmim w=5.77u l=5.77u
+xc11 vcm avss cap_cmim w=5.77u l=5.77u
+xc12 vcm avss cap_cmim w=5.77u l=5.77u
+xc13 vcm avss cap_cmim w=5.77u l=5.77u
+xc14 vcm avss cap_cmim w=5.77u l=5.77u
+xc15 vcm avss cap_cmim w=5.77u l=5.77u
+xc16 vcm avss cap_cmim w=5.77u l=5.77u
+xc17 vcm avss cap_cmim w=5.77u l=5.77u
+xc18 vcm avss cap_cmim w=5.77u l=5.77u
+xc19 vcm avss cap_cmim w=5.77u l=5.77u
+xc20 vcm avss cap_cmim w=5.77u l=5.77u
+xc21 vcm avss cap_cmim w=5.77u l=5.77u
+xc22 vcm avss cap_cmim w=5.77u l=5.77u
+xc23 vcm avss cap_cmim w=5.77u l=5.77u
+xc24 vcm avss cap_cmim w=5.77u l=5.77u
+xc25 vcm avss cap_cmim w=5.77u l=5.77u
+xc26 vcm avss cap_cmim w=5.77u l=5.77u
+xc27 vcm avss cap_cmim w=5.77u l=5.77u
+xc28 vcm avss cap_cmim w=5.77u l=5.77u
+xc29 vcm avss cap_cmim w=5.77u l=5.77u
+xc30 vcm avss cap_cmim w=5.77u l=5.77u
+xc31 vcm avss cap_cmim w=5.77u l=5.77u
+xc32 vcm avss cap_cmim w=5.77u l=5.77u
+xc33 vcm avss cap_cmim w=5.77u l=5.77u
+xc34 vcm avss cap_cmim w=5.77u l=5.77u
+xc35 vcm avss cap_cmim w=5.77u l=5.77u
+xc36 vcm avss cap_cmim w=5.77u l=5.77u
+xc37 vcm avss cap_cmim w=5.77u l=5.77u
+xc38 vcm avss cap_cmim w=5.77u l=5.77u
+xc39 vcm avss cap_cmim w=5.77u l=5.77u
+xc40 vcm avss cap_cmim w=5.77u l=5.77u
+
+.ends bias

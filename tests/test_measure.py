@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------------------
+# test_measure.py : known-answer checks of the transient measurements
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from araleap import measure
+
+CLOCK = 8e6
+
+
+def waveform_file(path, output_gain=0.5, output_tones=(), source_tones=((300e3, 0.05),), clock_delay=62.5e-9, stop=10.05e-6, shift=0.0):
+    """A clock at 8 MHz and held (sampled-and-held) tones, written as ngspice wrdata would."""
+    time = np.arange(0, stop, 0.5e-9)
+    clock = np.where(((time - clock_delay) % (1 / CLOCK)) < 0.5 / CLOCK, 3.3, 0.0) * (time >= clock_delay)
+    held = np.floor((time - shift) * CLOCK) / CLOCK
+    source = sum(amplitude * np.sin(2 * np.pi * frequency * time) for frequency, amplitude in source_tones)
+    output = sum(output_gain * amplitude * np.sin(2 * np.pi * frequency * held) for frequency, amplitude in (output_tones or source_tones))
+    columns = [time, clock, 1.65 + output / 2, 1.65 - output / 2, 1.65 + source / 2, 1.65 - source / 2]
+    text = "time clk outp outn inp inn\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
+    path.write_text(text + "\n")
+    return path
+
+
+def run(path, *words):
+    return measure.main(["--file", str(path), "--threshold", "1.65", "--start", "0.05e-6", "--stop", "10.05e-6", *words])
+
+
+def test_gain_of_half_is_minus_six_db(tmp_path, capsys):
+    assert run(waveform_file(tmp_path / "w.txt"), "gain", "--tone", "300e3", "--name", "gain_db") == 0
+    value = float(capsys.readouterr().out.split("=")[1])
+    assert value == pytest.approx(-6.02, abs=0.01)
+
+
+def test_gain_above_unity_is_positive(tmp_path, capsys):
+    run(waveform_file(tmp_path / "w.txt", output_gain=2.0), "gain", "--tone", "300e3", "--name", "gain_db")
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(6.02, abs=0.01)
+
+
+def test_swapped_output_keeps_magnitude_but_sign_of_difference_counts(tmp_path):
+    waves = measure.read_waveforms(waveform_file(tmp_path / "w.txt", output_gain=-1.0))
+    output, source, rate = measure.record(waves, 0.05e-6, 10.05e-6, 1.65)
+    assert rate == pytest.approx(CLOCK, rel=1e-6)
+    out_tone, source_tone = measure.tone(output, rate, 300e3), measure.tone(source, rate, 300e3)
+    assert abs(out_tone) == pytest.approx(abs(source_tone), rel=1e-3)
+    assert (out_tone * np.conj(source_tone)).real < 0
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.0005), (0.0005, 0.05)])
+def test_attenuation_in_both_orders(tmp_path, capsys, first, second):
+    # unequal tones in either order give opposite signs of the same magnitude
+    tones = ((300e3, 0.05), (1.2e6, 0.05))
+    waveform_file(tmp_path / "w.txt", output_gain=1.0, source_tones=tones, output_tones=((300e3, first), (1.2e6, second)))
+    run(tmp_path / "w.txt", "attenuation", "--tone", "300e3", "--second", "1.2e6", "--name", "attenuation_db")
+    value = float(capsys.readouterr().out.split("=")[1])
+    assert value == pytest.approx(40.0 if first > second else -40.0, abs=0.05)
+
+
+def test_tone_above_clock_is_read_at_its_alias(tmp_path, capsys):
+    waveform_file(tmp_path / "w.txt", output_gain=0.1, source_tones=((7.7e6, 0.05),), output_tones=((300e3, 0.05),))
+    run(tmp_path / "w.txt", "gain", "--tone", "7.7e6", "--name", "alias_db")
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(-20.0, abs=0.05)
+
+
+def test_thd_of_known_harmonic():
+    count = 80
+    phase = 2 * np.pi * 100e3 * np.arange(count) / CLOCK
+    samples = np.sin(phase) + 0.01 * np.sin(3 * phase)
+    assert measure.thd_db(samples, CLOCK, 100e3) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_incoherent_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.tone(np.ones(80), CLOCK, 310e3)
+
+
+def test_missing_file_fails(tmp_path):
+    assert run(tmp_path / "absent.txt", "gain", "--tone", "300e3", "--name", "gain_db") == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    path = waveform_file(tmp_path / "w.txt")
+    lines = path.read_text().split("\n")
+    lines[50] = "1.0e-8 nan-ish 3.3"
+    path.write_text("\n".join(lines))
+    assert run(path, "gain", "--tone", "300e3", "--name", "gain_db") == 1
+
+
+def test_missing_column_fails(tmp_path):
+    path = waveform_file(tmp_path / "w.txt")
+    path.write_text(path.read_text().replace("outn", "other", 1))
+    assert run(path, "gain", "--tone", "300e3", "--name", "gain_db") == 1
+
+
+def test_window_outside_run_fails(tmp_path):
+    path = waveform_file(tmp_path / "w.txt")
+    assert measure.main(["--file", str(path), "--threshold", "1.65", "--start", "20e-6", "--stop", "30e-6", "gain", "--tone", "300e3", "--name", "g"]) == 1
