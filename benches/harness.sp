@@ -1,19 +1,21 @@
 * ------------------------------------------------------------------------------
 * harness.sp : supplies, clock, enable, source and load of the filter
 * ------------------------------------------------------------------------------
-* Included by the whole-filter decks, which set the tone parameters first.
+* Included by the whole-filter decks, which set the tone and enable parameters.
 
 .include ../spice/araleap.sp
 
 .param dvdd=1.2
 .param clock_hz=8e6
-.param enable_s=100n
+.param supply_ramp_s=40n
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* The decks start from zero with uic and ramp both supplies, because the
+* power-down state has floating plates that defeat the operating point.
+vavdd avdd 0 pwl(0 0 {supply_ramp_s} {vdd})
+vdvdd dvdd 0 pwl(0 0 {supply_ramp_s} {dvdd})
 vavss avss 0 0
 
 * ------------------------------------------------------------------------------

@@ -11,9 +11,40 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
 from araleap import measure  # noqa: E402
 
-if __name__ == "__main__":
-    arguments = sys.argv[1:]
+# record of 80 clock periods after 8 time constants of the slowest pole
+RECORD = ["--start", "17.1e-6", "--stop", "27.1e-6"]
+
+FIGURES = {
+    "passband": [
+        ["gain", "--tone", "300e3", "--name", "gain_db"],
+    ],
+    "stopband": [
+        ["attenuation", "--tone", "300e3", "--second", "1.2e6", "--name", "attenuation_db"],
+        ["gain", "--file", "alias.txt", "--tone", "7.7e6", "--name", "alias_db"],
+    ],
+    "thd": [
+        ["thd", "--tone", "100e3", "--name", "thd_db"],
+    ],
+}
+
+
+def main(bench):
+    if bench not in FIGURES:
+        print(f"post: no figures for bench {bench}", file=sys.stderr)
+        return 1
     # the clock pin swings to the corner's AVDD
-    if "--threshold" not in arguments and "SIGNOFF_VDD" in os.environ:
-        arguments += ["--threshold", str(float(os.environ["SIGNOFF_VDD"]) / 2)]
-    sys.exit(measure.main(arguments))
+    if "SIGNOFF_VDD" not in os.environ:
+        print("post: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 1
+    threshold = ["--threshold", str(float(os.environ["SIGNOFF_VDD"]) / 2)]
+    status = 0
+    for request in FIGURES[bench]:
+        status |= measure.main(request + RECORD + threshold)
+    return status
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        print("usage: post.py BENCH", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(sys.argv[1]))

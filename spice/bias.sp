@@ -9,49 +9,57 @@
 * Constant-gm core
 * ------------------------------------------------------------------------------
 
-xm1  nbias nbias avss  avss sg13_hv_nmos w=20u l=2u ng=2    $ unit device, 0.2 V overdrive
-xm2  pbias nbias degen avss sg13_hv_nmos w=80u l=2u ng=8    $ four units
-xm3  pbias pbias avdd  avdd sg13_hv_pmos w=32u l=2u ng=4
-xm4  nbias pbias avdd  avdd sg13_hv_pmos w=32u l=2u ng=4
-xr1  degen avss avss rppd w=1u l=20u                         $ sets gm of xm1 near 1/R
+* With K = 4 the core sets gm of xm1 to 1/R, so the current follows 1/(mu R^2)
+* and moves with temperature and the resistor corner by design.
+xm1  nbias nbias avss  avss sg13_hv_nmos w=20u l=2u ng=2    $ unit, 20 uA, 0.2 V overdrive
+xm2  pbias nbias degen avss sg13_hv_nmos w=80u l=2u ng=8    $ K = 4, four units
+xm3  pbias pbias avdd  avdd sg13_hv_pmos w=32u l=2u ng=4    $ 1:1 mirror, long for matching
+xm4  nbias pbias avdd  avdd sg13_hv_pmos w=32u l=2u ng=4    $ 1:1 mirror
+xr1  degen avss avss rppd w=1u l=20.1u                       $ 5.2 kOhm, 20 uA at the outputs
 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
 
 * The pull-up is a long device so that it costs about 1 uA once the core runs.
-xm5  kick  enb   avdd  avdd sg13_hv_pmos w=0.5u l=40u
-xm6  kick  nbias avss  avss sg13_hv_nmos w=4u l=2u          $ one fifth of xm1
-xm7  pbias kick  avss  avss sg13_hv_nmos w=2u l=0.5u
+xm5  kick  enb   avdd  avdd sg13_hv_pmos w=0.5u l=40u        $ 1.1 uA at tt
+xm6  kick  nbias avss  avss sg13_hv_nmos w=4u l=2u          $ one fifth of xm1, outruns xm5
+xm7  pbias kick  avss  avss sg13_hv_nmos w=2u l=0.5u        $ pulls pbias down from zero current
 
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
 
-xm8  pbias en    avdd  avdd sg13_hv_pmos w=1u l=0.5u
-xm9  nbias enb   avss  avss sg13_hv_nmos w=1u l=0.5u
-xm10 kick  enb   avss  avss sg13_hv_nmos w=1u l=0.5u
+xm8  pbias en    avdd  avdd sg13_hv_pmos w=1u l=0.5u        $ switch
+xm9  nbias enb   avss  avss sg13_hv_nmos w=1u l=0.5u        $ switch
+xm10 kick  enb   avss  avss sg13_hv_nmos w=1u l=0.5u        $ switch
 
 * ------------------------------------------------------------------------------
 * Output mirrors
 * ------------------------------------------------------------------------------
 
-xm11 ibias1 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2
-xm12 ibias2 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2
-xm13 ibias3 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2
-xm14 ibias4 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2
-xm15 ibias5 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2
+xm11 ibias1 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2    $ unit, 20 uA
+xm12 ibias2 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2    $ unit, 20 uA
+xm13 ibias3 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2    $ unit, 20 uA
+xm14 ibias4 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2    $ unit, 20 uA
+xm15 ibias5 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2    $ unit, 20 uA
 
 * ------------------------------------------------------------------------------
 * VCM divider
 * ------------------------------------------------------------------------------
 
-xm16 top    enb  avdd  avdd sg13_hv_pmos w=20u l=0.5u ng=4
-xr2  top    vcm  avss  rhigh w=1u l=18u
-xr3  vcm    bottom avss rhigh w=1u l=18u
-xm17 bottom en   avss  avss sg13_hv_nmos w=5u l=0.5u ng=2
+* The switches are wide so that the difference of their on-resistances, which
+* swings between n and p with the corner, keeps VCM within 1 mV of AVDD/2.
+xm16 top    enb    avdd  avdd sg13_hv_pmos w=120u l=0.5u ng=12   $ 45 Ohm, matches xm17 at ff
+xr2  top    vcm    avss  rhigh w=1u l=18u                        $ 27 kOhm, 61 uA at tt
+xr3  vcm    bottom avss  rhigh w=1u l=18u                        $ 27 kOhm
+xm17 bottom en     avss  avss sg13_hv_nmos w=40u l=0.5u ng=8     $ 40 Ohm
 
-* decoupling, 40 units of 50 fF
+* ------------------------------------------------------------------------------
+* VCM decoupling
+* ------------------------------------------------------------------------------
+
+* 40 units of 50 fF
 xc1  vcm avss cap_cmim w=5.77u l=5.77u
 xc2  vcm avss cap_cmim w=5.77u l=5.77u
 xc3  vcm avss cap_cmim w=5.77u l=5.77u

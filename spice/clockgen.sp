@@ -29,9 +29,9 @@ xmp_no2    clk_nor clk     nor_s   avdd  sg13_hv_pmos w=4u    l=0.4u  ng=1
 xmn_no1    clk_nor clk     avss    avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 xmn_no2    clk_nor enb     avss    avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 
-* phase 2 request, high while clk is high or en is low
-xmp_req2   req2    clk_nor avdd    avdd  sg13_hv_pmos w=1u    l=0.4u  ng=1
-xmn_req2   req2    clk_nor avss    avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
+* phase 1 request, high while clk is high or en is low
+xmp_req1   req1    clk_nor avdd    avdd  sg13_hv_pmos w=1u    l=0.4u  ng=1
+xmn_req1   req1    clk_nor avss    avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 
 * ------------------------------------------------------------------------------
 * Non-overlap latch
@@ -39,13 +39,13 @@ xmn_req2   req2    clk_nor avss    avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 * Each NOR waits for the other phase output itself, so the gap includes the
 * full delay of the opposite driver.
 xmp_l1a    l1_s    p2      avdd    avdd  sg13_hv_pmos w=2u    l=0.4u  ng=1
-xmp_l1b    p1_nor  clk_nand l1_s   avdd  sg13_hv_pmos w=2u    l=0.4u  ng=1
-xmn_l1a    p1_nor  clk_nand avss   avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
+xmp_l1b    p1_nor  req1    l1_s    avdd  sg13_hv_pmos w=2u    l=0.4u  ng=1
+xmn_l1a    p1_nor  req1    avss    avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 xmn_l1b    p1_nor  p2      avss    avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 
 xmp_l2a    l2_s    p1      avdd    avdd  sg13_hv_pmos w=2u    l=0.4u  ng=1
-xmp_l2b    p2_nor  req2    l2_s    avdd  sg13_hv_pmos w=2u    l=0.4u  ng=1
-xmn_l2a    p2_nor  req2    avss    avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
+xmp_l2b    p2_nor  clk_nand l2_s   avdd  sg13_hv_pmos w=2u    l=0.4u  ng=1
+xmn_l2a    p2_nor  clk_nand avss   avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 xmn_l2b    p2_nor  p1      avss    avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 
 * ------------------------------------------------------------------------------
@@ -124,10 +124,12 @@ xmn_cd     clkd    clk_nand avss   avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 * ------------------------------------------------------------------------------
 * Flop clock
 * ------------------------------------------------------------------------------
-xmp_fc     fclk    clk_nand avdd   avdd  sg13_hv_pmos w=2u    l=0.4u  ng=1
-xmn_fc     fclk    clk_nand avss   avss  sg13_hv_nmos w=1u    l=0.45u ng=1
-xmp_fcb    fclk_b  fclk    avdd    avdd  sg13_hv_pmos w=2u    l=0.4u  ng=1
-xmn_fcb    fclk_b  fclk    avss    avss  sg13_hv_nmos w=1u    l=0.45u ng=1
+* Taken from the phase 1 chain so that the flops capture only after phase 2
+* has fallen. It rests low while en is low, so it draws nothing in power-down.
+xmp_fcb    fclk_b  p1_n2   avdd    avdd  sg13_hv_pmos w=2u    l=0.4u  ng=1
+xmn_fcb    fclk_b  p1_n2   avss    avss  sg13_hv_nmos w=1u    l=0.45u ng=1
+xmp_fc     fclk    fclk_b  avdd    avdd  sg13_hv_pmos w=2u    l=0.4u  ng=1
+xmn_fc     fclk    fclk_b  avss    avss  sg13_hv_nmos w=1u    l=0.45u ng=1
 
 * ------------------------------------------------------------------------------
 * Reset retiming flop

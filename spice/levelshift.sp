@@ -28,10 +28,16 @@ xm7  reset rest  avss avss sg13_hv_nmos w=4u l=0.45u
 * Output drivers
 * ------------------------------------------------------------------------------
 
-xm8  out  set   avdd avdd sg13_hv_pmos w=4u l=0.4u
-xm9  out  set   avss avss sg13_hv_nmos w=2u l=0.45u
-xm10 outb reset avdd avdd sg13_hv_pmos w=4u l=0.4u
-xm11 outb reset avss avss sg13_hv_nmos w=2u l=0.45u
+* Each output is buffered from the opposite latch node, so both see one slow
+* rising latch edge and the latch carries only the small first stage.
+xm8  drive  reset avdd avdd sg13_hv_pmos w=4u l=0.4u         $ one fifth of the last stage
+xm9  drive  reset avss avss sg13_hv_nmos w=2u l=0.45u
+xm10 out    drive avdd avdd sg13_hv_pmos w=20u l=0.4u ng=4   $ 2 pF of enable gates in 2 ns
+xm11 out    drive avss avss sg13_hv_nmos w=8u l=0.45u ng=2
+xm21 driveb set   avdd avdd sg13_hv_pmos w=4u l=0.4u
+xm22 driveb set   avss avss sg13_hv_nmos w=2u l=0.45u
+xm23 outb   driveb avdd avdd sg13_hv_pmos w=20u l=0.4u ng=4
+xm24 outb   driveb avss avss sg13_hv_nmos w=8u l=0.45u ng=2
 
 * ------------------------------------------------------------------------------
 * DVDD loss detector

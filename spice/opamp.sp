@@ -13,15 +13,16 @@
 * reference diode and 20 uA branches
 xmp_ref    ibias  ibias  avdd   avdd  sg13_hv_pmos w=4u    l=1u    ng=1   $ pmos unit, 20 uA
 xmp_nb     nbias  ibias  avdd   avdd  sg13_hv_pmos w=4u    l=1u    ng=1   $ pmos unit
-xmn_nb     nbias  nbias  avss   avss  sg13_hv_nmos w=2u    l=1u    ng=1   $ nmos unit, 20 uA
+xmn_nbc    nbias  vcn    nbx    avss  sg13_hv_nmos w=10u   l=0.5u  ng=2   $ copy of xmn_kp density, sinks see the same vds
+xmn_nb     nbx    nbias  avss   avss  sg13_hv_nmos w=12u   l=2u    ng=1   $ nmos unit, 20 uA
 xmp_cn     vcn    ibias  avdd   avdd  sg13_hv_pmos w=4u    l=1u    ng=1   $ pmos unit
-xmn_cn     vcn    vcn    avss   avss  sg13_hv_nmos w=1u    l=1.5u  ng=1   $ fold nodes at 0.49 V, tt
-xmp_cp     vcp    vcp    avdd   avdd  sg13_hv_pmos w=1u    l=0.6u  ng=1   $ load Vsd 0.42 V, slow -40 C
-xmn_cp     vcp    nbias  avss   avss  sg13_hv_nmos w=2u    l=1u    ng=1   $ nmos unit
+xmn_cn     vcn    vcn    avss   avss  sg13_hv_nmos w=1u    l=1u    ng=1   $ fold nodes at 0.49 V, tt
+xmp_cp     vcp    vcp    avdd   avdd  sg13_hv_pmos w=1u    l=1u    ng=1   $ load Vsd 0.42 V, slow -40 C
+xmn_cp     vcp    nbias  avss   avss  sg13_hv_nmos w=12u   l=2u    ng=1   $ nmos unit
 
 * cmfb reference replica
 xmp_br     vbref  ibias  avdd   avdd  sg13_hv_pmos w=4u    l=1u    ng=1   $ pmos unit
-xmn_br     vbref  vbref  brs    avss  sg13_hv_nmos w=2u    l=2u    ng=1   $ copy of xmn_cm
+xmn_br     vbref  vbref  brs    avss  sg13_hv_nmos w=8u    l=2u    ng=1   $ copy of xmn_cm
 xmn_brs    brs    avdd   avss   avss  sg13_hv_nmos w=2u    l=0.45u ng=1   $ copy of xmn_cms
 
 * ------------------------------------------------------------------------------
@@ -32,8 +33,8 @@ xm1        foldp  inp    tail   tail  sg13_hv_pmos w=80u   l=0.5u  ng=8   $ gm f
 xm2        foldn  inn    tail   tail  sg13_hv_pmos w=80u   l=0.5u  ng=8   $ gm for 60 MHz with 0.8 pF
 
 * folding sinks and cascodes
-xmn_sp     foldp  nbias  avss   avss  sg13_hv_nmos w=8u    l=1u    ng=4   $ 80 uA, four units
-xmn_sn     foldn  nbias  avss   avss  sg13_hv_nmos w=8u    l=1u    ng=4   $ 80 uA, four units
+xmn_sp     foldp  nbias  avss   avss  sg13_hv_nmos w=48u   l=2u    ng=4   $ 80 uA, four units
+xmn_sn     foldn  nbias  avss   avss  sg13_hv_nmos w=48u   l=2u    ng=4   $ 80 uA, four units
 xmn_kp     o1p    vcn    foldp  avss  sg13_hv_nmos w=20u   l=0.5u  ng=4   $ low Vgs keeps sink saturated
 xmn_kn     o1n    vcn    foldn  avss  sg13_hv_nmos w=20u   l=0.5u  ng=4   $ low Vgs keeps sink saturated
 
@@ -48,7 +49,7 @@ xmp_kn     o1n    vcp    ln     avdd  sg13_hv_pmos w=20u   l=0.5u  ng=4   $ low 
 * ------------------------------------------------------------------------------
 * The cmfb level is inverted through xmp_cm, so a rising output common mode
 * raises the first-stage outputs and the second stage pulls the outputs back.
-xmn_cm     vcm1   cmfb   cms    avss  sg13_hv_nmos w=2u    l=2u    ng=1   $ low gm keeps the cm loop below the dm loop
+xmn_cm     vcm1   cmfb   cms    avss  sg13_hv_nmos w=8u    l=2u    ng=1   $ low gm keeps the cm loop below the dm loop
 xmn_cms    cms    en     avss   avss  sg13_hv_nmos w=2u    l=0.45u ng=1   $ opens the branch in power-down
 xmp_cm     vcm1   vcm1   avdd   avdd  sg13_hv_pmos w=4u    l=1u    ng=1   $ pmos unit, loads mirror 1:2
 

@@ -5,13 +5,9 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
-.param avdd = 3.3
+.param vdd  = 3.3
 .param dvdd = 1.2
 .temp 27
-
-.control
-set corner = tt
-.endc
 
 .include clockgen_bench.inc
 

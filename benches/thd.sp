@@ -1,0 +1,24 @@
+* ------------------------------------------------------------------------------
+* thd.sp : distortion of a 400 mVpp tone at 100 kHz
+* ------------------------------------------------------------------------------
+
+.param vdd=3.3
+.param tone1_hz=100k tone1_vpp=0.4
+.param tone2_hz=1.2e6 tone2_vpp=0
+.param enable_s=100n
+.include harness.sp
+.option method=gear reltol=1e-4
+
+.control
+save v(clk) v(outp) v(outn) v(inp) v(inn)
+tran 1n 27.1u uic
+let clk = v(clk)
+let outp = v(outp)
+let outn = v(outn)
+let inp = v(inp)
+let inn = v(inn)
+set wr_singlescale
+set wr_vecnames
+wrdata samples.txt clk outp outn inp inn
+.endc
+.end
