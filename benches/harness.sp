@@ -9,6 +9,13 @@
 .param clock_hz=8e6
 .param supply_ramp_s=40n
 
+* Newton and truncation tolerances are the SPICE defaults. Each deck also sets
+* xtrtol=7 in its control block, because XSPICE bridges otherwise cut trtol to
+* 1 for the whole circuit and double the run time. Trapezoidal integration
+* takes about 15 CPU-minutes for a 27 us deck, against 25 with gear, and the
+* two agreed on the stopband within 0.2 dB.
+.option method=trap reltol=1e-3 klu
+
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
@@ -29,12 +36,14 @@ venable enable_source 0 pwl(0 0 {enable_s} 0 {enable_s + 1n} {dvdd})
 renable enable_source en 1k
 
 * ------------------------------------------------------------------------------
-* Differential source, two tones, 1 kOhm per side
+* Differential source, three tones, 1 kOhm per side
 * ------------------------------------------------------------------------------
-vinp1 inp inp_mid dc 0 sin(0 {tone1_vpp/4} {tone1_hz})
-vinp2 inp_mid 0 dc {vdd/2} sin(0 {tone2_vpp/4} {tone2_hz})
-vinn1 inn inn_mid dc 0 sin(0 {-tone1_vpp/4} {tone1_hz})
-vinn2 inn_mid 0 dc {vdd/2} sin(0 {-tone2_vpp/4} {tone2_hz})
+vinp1 inp    inp_a 0 sin(0 {tone1_vpp/4} {tone1_hz})
+vinp2 inp_a  inp_b 0 sin(0 {tone2_vpp/4} {tone2_hz})
+vinp3 inp_b  0     dc {vdd/2} sin(0 {tone3_vpp/4} {tone3_hz})
+vinn1 inn    inn_a 0 sin(0 {-tone1_vpp/4} {tone1_hz})
+vinn2 inn_a  inn_b 0 sin(0 {-tone2_vpp/4} {tone2_hz})
+vinn3 inn_b  0     dc {vdd/2} sin(0 {-tone3_vpp/4} {tone3_hz})
 rinp inp pin_inp 1k
 rinn inn pin_inn 1k
 

@@ -5,13 +5,14 @@
 .param vdd=3.3
 .param tone1_hz=300k tone1_vpp=0.1
 .param tone2_hz=1.2e6 tone2_vpp=0
+.param tone3_hz=7.7e6 tone3_vpp=0
 .param enable_s=100n
 .include harness.sp
-.option method=gear reltol=1e-4
 
 .control
+set xtrtol=7
 save v(clk) v(outp) v(outn) v(inp) v(inn) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
-tran 1n 27.1u uic
+tran 5n 27.1u 0 5n uic
 let supply_w = -(v(avdd) * i(vavdd) + v(dvdd) * i(vdvdd))
 meas tran average_w avg supply_w from=17.1u to=27.1u
 let power_mw = 1e3 * average_w

@@ -19,8 +19,8 @@ FIGURES = {
         ["gain", "--tone", "300e3", "--name", "gain_db"],
     ],
     "stopband": [
-        ["attenuation", "--tone", "300e3", "--second", "1.2e6", "--name", "attenuation_db"],
-        ["gain", "--file", "alias.txt", "--tone", "7.7e6", "--name", "alias_db"],
+        ["attenuation", "--tone", "200e3", "--second", "1.2e6", "--name", "attenuation_db"],
+        ["gain", "--tone", "7.7e6", "--name", "alias_db"],
     ],
     "thd": [
         ["thd", "--tone", "100e3", "--name", "thd_db"],

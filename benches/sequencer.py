@@ -3,6 +3,7 @@
 # sequencer.py : sequencer logic benches in Icarus
 # ------------------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import shutil
@@ -10,57 +11,64 @@ import subprocess
 import sys
 from pathlib import Path
 
-RTL = Path("rtl/sequencer.sv")
 BENCHES = [
-    (Path("tests/sequencer_tb.sv"), "sequencer_tb", "failures"),
-    (Path("tests/sequencer_reset_tb.sv"), "sequencer_reset_tb", "unknown_outputs"),
+    ("sequencer_tb", "failures"),
+    ("sequencer_reset_tb", "unknown_outputs"),
 ]
 
 
-def stop(message):
-    print(f"sequencer.py: {message}", file=sys.stderr)
-    sys.exit(1)
+class BenchError(Exception):
+    pass
 
 
-def main():
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            stop(f"{tool} not found")
+def read_figure(text, name):
+    found = re.findall(rf"^{re.escape(name)} = (\d+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"expected one '{name} = N' line, found {len(found)}")
+    return int(found[0])
 
-    work = Path(os.environ.get("SIGNOFF_DIR") or "build")
-    work.mkdir(parents=True, exist_ok=True)
 
-    # ------------------------------------------------------------------------------
-    # Compile and run each bench
-    # ------------------------------------------------------------------------------
-    figures = {}
-    for source, top, figure in BENCHES:
-        image = work / f"{top}.vvp"
-        compile_run = subprocess.run(
-            ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), str(source), str(RTL)],
-            capture_output=True, text=True)
-        if compile_run.returncode != 0:
-            sys.stderr.write(compile_run.stdout + compile_run.stderr)
-            stop(f"compile of {source} failed")
+def run_bench(top, figure, rtl, tests, work):
+    image = work / f"{top}.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), str(tests / f"{top}.sv"), str(rtl)],
+        capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"compile of {top} failed\n{compiled.stdout}{compiled.stderr}")
 
-        bench_run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-        (work / f"{top}.log").write_text(bench_run.stdout + bench_run.stderr)
-        if bench_run.returncode != 0:
-            sys.stderr.write(bench_run.stdout + bench_run.stderr)
-            stop(f"{top} exited with {bench_run.returncode}")
+    simulated = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    log = simulated.stdout + simulated.stderr
+    (work / f"{top}.log").write_text(log)
+    if simulated.returncode != 0:
+        raise BenchError(f"{top} exited with {simulated.returncode}\n{log}")
 
-        found = re.findall(rf"^{figure} = (\d+)$", bench_run.stdout, re.MULTILINE)
-        if len(found) != 1:
-            sys.stderr.write(bench_run.stdout)
-            stop(f"{top} printed no single '{figure} = N' line")
-        figures[figure] = int(found[0])
+    try:
+        return read_figure(simulated.stdout, figure)
+    except BenchError as error:
+        raise BenchError(f"{top}: {error}\n{log}") from None
 
-    # ------------------------------------------------------------------------------
-    # Figures
-    # ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rtl", type=Path, default=Path("rtl/sequencer.sv"))
+    parser.add_argument("--tests", type=Path, default=Path("tests"))
+    parser.add_argument("--work", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or "build/sequencer"))
+    args = parser.parse_args(argv)
+
+    try:
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise BenchError(f"{tool} not found")
+        args.work.mkdir(parents=True, exist_ok=True)
+        figures = {figure: run_bench(top, figure, args.rtl, args.tests, args.work) for top, figure in BENCHES}
+    except BenchError as error:
+        print(f"sequencer.py: {error}", file=sys.stderr)
+        return 1
+
     for name, value in figures.items():
         print(f"{name} = {value}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -5,13 +5,14 @@
 .param vdd=3.3
 .param tone1_hz=100k tone1_vpp=0.4
 .param tone2_hz=1.2e6 tone2_vpp=0
+.param tone3_hz=7.7e6 tone3_vpp=0
 .param enable_s=100n
 .include harness.sp
-.option method=gear reltol=1e-4
 
 .control
+set xtrtol=7
 save v(clk) v(outp) v(outn) v(inp) v(inn)
-tran 1n 27.1u uic
+tran 5n 27.1u 0 5n uic
 let clk = v(clk)
 let outp = v(outp)
 let outn = v(outn)

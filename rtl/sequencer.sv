@@ -19,16 +19,28 @@ module sequencer #(
 
     logic [1:0]       enable_sync;
     logic [WIDTH-1:0] count;
+    logic             clear_n;
+
+`ifdef SYNTHESIS
+    assign clear_n = en;
+`else
+    // d_cosim applies a low EN before these processes wait on it, so the level
+    // raises no event and the registers would stay unknown. The clear is held
+    // off for 1 ps to turn that level into a falling edge.
+    logic power_up = 1'b1;
+    initial #0.001 power_up = 1'b0;
+    assign clear_n = en | power_up;
+`endif
 
     // EN synchroniser, cleared at once by EN low
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) enable_sync <= 2'b00;
-        else     enable_sync <= {enable_sync[0], 1'b1};
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) enable_sync <= 2'b00;
+        else          enable_sync <= {enable_sync[0], 1'b1};
     end
 
     // cycle count after the synchroniser
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
             count <= '0;
             pre   <= 1'b1;
             rst   <= 1'b1;

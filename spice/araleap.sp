@@ -110,8 +110,9 @@ xc53p vg5p o3p avss cap5_couple3
 xc53n vg5n o3n avss cap5_couple3
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads of the phase lines
+* Estimated wire loads of the clock input and the phase lines
 * ------------------------------------------------------------------------------
+cwclk clk avss 50f
 cwp1 p1 avss 200f
 cwp1b p1b avss 200f
 cwp2 p2 avss 200f

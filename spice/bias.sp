@@ -51,54 +51,27 @@ xm15 ibias5 nbias avss avss sg13_hv_nmos w=20u l=2u ng=2    $ unit, 20 uA
 * The switches are wide so that the difference of their on-resistances, which
 * swings between n and p with the corner, keeps VCM within 1 mV of AVDD/2.
 xm16 top    enb    avdd  avdd sg13_hv_pmos w=120u l=0.5u ng=12   $ 45 Ohm, matches xm17 at ff
-xr2  top    vcm    avss  rhigh w=1u l=18u                        $ 27 kOhm, 61 uA at tt
-xr3  vcm    bottom avss  rhigh w=1u l=18u                        $ 27 kOhm
+xr2  top    vcm    avss  rhigh w=2u l=5.6u                       $ 4 kOhm, 0.4 mA at tt, 2 kOhm source
+xr3  vcm    bottom avss  rhigh w=2u l=5.6u                       $ 4 kOhm
 xm17 bottom en     avss  avss sg13_hv_nmos w=40u l=0.5u ng=8     $ 40 Ohm
 
 * ------------------------------------------------------------------------------
 * VCM decoupling
 * ------------------------------------------------------------------------------
 
-* 40 units of 50 fF
-xc1  vcm avss cap_cmim w=5.77u l=5.77u
-xc2  vcm avss cap_cmim w=5.77u l=5.77u
-xc3  vcm avss cap_cmim w=5.77u l=5.77u
-xc4  vcm avss cap_cmim w=5.77u l=5.77u
-xc5  vcm avss cap_cmim w=5.77u l=5.77u
-xc6  vcm avss cap_cmim w=5.77u l=5.77u
-xc7  vcm avss cap_cmim w=5.77u l=5.77u
-xc8  vcm avss cap_cmim w=5.77u l=5.77u
-xc9  vcm avss cap_cmim w=5.77u l=5.77u
-xc10 vcm avss cap_cmim w=5.77u l=5.77u
-xc11 vcm avss cap_cmim w=5.77u l=5.77u
-xc12 vcm avss cap_cmim w=5.77u l=5.77u
-xc13 vcm avss cap_cmim w=5.77u l=5.77u
-xc14 vcm avss cap_cmim w=5.77u l=5.77u
-xc15 vcm avss cap_cmim w=5.77u l=5.77u
-xc16 vcm avss cap_cmim w=5.77u l=5.77u
-xc17 vcm avss cap_cmim w=5.77u l=5.77u
-xc18 vcm avss cap_cmim w=5.77u l=5.77u
-xc19 vcm avss cap_cmim w=5.77u l=5.77u
-xc20 vcm avss cap_cmim w=5.77u l=5.77u
-xc21 vcm avss cap_cmim w=5.77u l=5.77u
-xc22 vcm avss cap_cmim w=5.77u l=5.77u
-xc23 vcm avss cap_cmim w=5.77u l=5.77u
-xc24 vcm avss cap_cmim w=5.77u l=5.77u
-xc25 vcm avss cap_cmim w=5.77u l=5.77u
-xc26 vcm avss cap_cmim w=5.77u l=5.77u
-xc27 vcm avss cap_cmim w=5.77u l=5.77u
-xc28 vcm avss cap_cmim w=5.77u l=5.77u
-xc29 vcm avss cap_cmim w=5.77u l=5.77u
-xc30 vcm avss cap_cmim w=5.77u l=5.77u
-xc31 vcm avss cap_cmim w=5.77u l=5.77u
-xc32 vcm avss cap_cmim w=5.77u l=5.77u
-xc33 vcm avss cap_cmim w=5.77u l=5.77u
-xc34 vcm avss cap_cmim w=5.77u l=5.77u
-xc35 vcm avss cap_cmim w=5.77u l=5.77u
-xc36 vcm avss cap_cmim w=5.77u l=5.77u
-xc37 vcm avss cap_cmim w=5.77u l=5.77u
-xc38 vcm avss cap_cmim w=5.77u l=5.77u
-xc39 vcm avss cap_cmim w=5.77u l=5.77u
-xc40 vcm avss cap_cmim w=5.77u l=5.77u
+* Every phase 1 reconnects about 13 pF of right plates and the CMFB refresh
+* capacitors to VCM, and the charge they draw changes when the integrators
+* leave reset. A 13.5 kOhm source with 2 pF let VCM ripple by about 100 mV,
+* and a 4 kOhm source still moved it by 12 mV at slow, hence 2 kOhm and 10 pF.
+xc1   vcm avss cap_cmim w=25.8u l=25.8u    $ 1 pF each
+xc2   vcm avss cap_cmim w=25.8u l=25.8u
+xc3   vcm avss cap_cmim w=25.8u l=25.8u
+xc4   vcm avss cap_cmim w=25.8u l=25.8u
+xc5   vcm avss cap_cmim w=25.8u l=25.8u
+xc6   vcm avss cap_cmim w=25.8u l=25.8u
+xc7   vcm avss cap_cmim w=25.8u l=25.8u
+xc8   vcm avss cap_cmim w=25.8u l=25.8u
+xc9   vcm avss cap_cmim w=25.8u l=25.8u
+xc10  vcm avss cap_cmim w=25.8u l=25.8u
 
 .ends bias

@@ -12,4 +12,12 @@
 ain   [clk en] [clk_d en_d] sequencer_in
 alogic [clk_d en_d] [pre_d rst_d ready_d] sequencer_rtl
 aout  [pre_d rst_d ready_d] [pre rst ready] sequencer_out
+
+* ------------------------------------------------------------------------------
+* Estimated pin and wire loads of the standard cells
+* ------------------------------------------------------------------------------
+* Ten flops share the clock. The bridges alone would leave clk with only the
+* driver's junctions, and its edge then stalled the time step at the threshold.
+cclk   clk   avss 30f
+cen    en    avss 10f
 .ends sequencer

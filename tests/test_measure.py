@@ -63,6 +63,13 @@ def test_tone_above_clock_is_read_at_its_alias(tmp_path, capsys):
     assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(-20.0, abs=0.05)
 
 
+def test_alias_survives_a_clock_read_to_a_part_in_ten_million():
+    count = 80
+    source = 0.05 * np.cos(2 * np.pi * 7.7e6 * np.arange(count) / CLOCK)
+    rate = CLOCK * (1 + 2e-7)
+    assert measure.gain_db(0.1 * source, source, rate, 7.7e6) == pytest.approx(-20.0, abs=0.01)
+
+
 def test_thd_of_known_harmonic():
     count = 80
     phase = 2 * np.pi * 100e3 * np.arange(count) / CLOCK

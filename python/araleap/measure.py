@@ -64,7 +64,9 @@ def tone(samples, rate_hz, frequency_hz):
     """Complex amplitude of a tone over a record of whole cycles (rectangular window, exact for coherent tones)."""
     count = samples.size
     cycles = frequency_hz * count / rate_hz
-    if count < 8 or abs(cycles - round(cycles)) > 1e-6 or round(cycles) == 0:
+    # A tone folded from near the clock moves by the clock's relative error
+    # times rate/alias, so the whole-cycle test allows a thousandth of a cycle.
+    if count < 8 or abs(cycles - round(cycles)) > 1e-3 or round(cycles) == 0:
         raise MeasureError(f"a record of {count} samples at {rate_hz:g} Hz holds {cycles:g} cycles of {frequency_hz:g} Hz, not a whole number")
     phase = np.exp(-2j * np.pi * frequency_hz * np.arange(count) / rate_hz)
     return 2 * np.sum((samples - np.mean(samples)) * phase) / count
