@@ -89,13 +89,13 @@ The table below gives the figures measured so far. Each names its bench and corn
      - Fast
    * - Gain at 300 kHz, 100 mVpp
      - 0 +/- 0.5 dB
-     - 0.020 dB
+     - 0.019 dB
      - 0.024 dB
      - 0.014 dB
    * - Attenuation at 1.2 MHz
      - at least 36 dB
      - 56.5 dB
-     - 56.2 dB
+     - 56.3 dB
      - 56.8 dB
    * - Release after EN
      - at most 3 us
@@ -104,19 +104,19 @@ The table below gives the figures measured so far. Each names its bench and corn
      - 2.40 us
    * - Output common mode at release
      - at most 10 mV
-     - 0.3 mV
-     - 19.6 mV (missed)
-     - 2.2 mV
+     - 1.4 mV
+     - 9.5 mV
+     - 1.2 mV
    * - Active power
      - at most 18 mW at typical
-     - 13.9 mW
-     - 9.5 mW
-     - 20.2 mW
+     - 14.5 mW
+     - 9.9 mW
+     - 21.4 mW
    * - Power-down current
      - at most 2 uA at fast
      -
      -
-     - 0.035 uA
+     - 0.034 uA
    * - Integrator settling error
      - at most 0.1 % at slow
      -
@@ -128,4 +128,4 @@ The table below gives the figures measured so far. Each names its bench and corn
      - 72.2 deg
      - 66.2 deg
 
-The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C). The figures come from one run of the sign-off configuration on 2026-12-23. The common-mode phase margin and the passband ripple are not measured yet.
+The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C). The figures come from the sign-off run of one CI run on 2026-12-23. The common-mode phase margin and the passband ripple are not measured yet.

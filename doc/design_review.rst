@@ -84,7 +84,7 @@ A second reading of the plan and the specification raised the cases below. Each 
      - No output load was stated, and no bench ran the stage that drives the pins. An ADC of 3 pF per side would halve the output pole of stage 5 and take its margins below 45 degrees unseen.
      - Weakens verification
      - The port table and the datasheet state at most 1 pF per side. Every whole-filter bench loads each output with 1 pF, and the settling and stability benches run stage 5 with that load.
-     - Whole-filter benches, and the stage 5 cases of the settling bench (0.0035 % at the typical corner) and of the stability bench (differential margins of 70 to 84 degrees at the typical corner). The common-mode margins are not read yet (``araleap:spec:cm_stability``).
+     - Whole-filter benches, and the stage 5 cases of the settling bench and of the stability bench. The settling figure is the worst of stages 1 and 5 (stage 5 gave 0.0035 % in a separate run at the typical corner), and every differential margin, stage 5 included, is at least 66 degrees. The common-mode margins are not read yet (``araleap:spec:cm_stability``).
    * - S2
      - During PRE the common-mode loop is open while the op-amp outputs are tied to VCM, so a few millivolts at the control node saturate the output stages, and ten outputs pull about 1 mA from the VCM divider. PRE also fell before the bias had settled.
      - Misses a limit

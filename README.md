@@ -21,26 +21,38 @@ The table below holds the figures of the specification's rows. Each names its be
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| gain at 300 kHz, 100 mVpp | 0 +/- 0.5 dB | 0.020 dB | 0.024 dB | 0.014 dB | passband |
-| attenuation at 1.2 MHz below 200 kHz | at least 36 dB | 56.5 dB | 56.2 dB | 56.8 dB | stopband |
+| gain at 300 kHz, 100 mVpp | 0 +/- 0.5 dB | 0.019 dB | 0.024 dB | 0.014 dB | passband |
+| attenuation at 1.2 MHz below 200 kHz | at least 36 dB | 56.5 dB | 56.3 dB | 56.8 dB | stopband |
 | 7.7 MHz blocker at its 300 kHz alias | recorded | -21.0 dB | -20.6 dB | -21.4 dB | stopband |
 | release after EN | at most 3 us | 2.40 us | 2.40 us | 2.40 us | wakeup |
-| output common mode at release | at most 10 mV | 0.3 mV | 19.6 mV (missed) | 2.2 mV | wakeup |
-| bias current at release | at most 1 % | 0.001 % | 0.0002 % | 0.0005 % | wakeup |
-| active power | at most 18 mW, typical | 13.9 mW | 9.5 mW | 20.2 mW | passband |
-| power-down current | at most 2 uA, fast | | | 0.035 uA | powerdown |
+| output common mode at release | at most 10 mV | 1.4 mV | 9.5 mV | 1.2 mV | wakeup |
+| bias current at release | at most 1 % | 0.0004 % | 0.0001 % | 0.0001 % | wakeup |
+| active power | at most 18 mW, typical | 14.5 mW | 9.9 mW | 21.4 mW | passband |
+| power-down current | at most 2 uA, fast | | | 0.034 uA | powerdown |
 | settling error, stage 1 and stage 5 | at most 0.1 %, slow | | 0.014 % (-40 C), 0.008 % (85 C) | | settling |
 | differential phase margin | at least 45 deg | 71.0 deg (-40 C), 69.3 deg (85 C) | 73.2 deg, 72.2 deg | 68.6 deg, 66.2 deg | stability |
 | common-mode phase margin | at least 45 deg | not read | not read | not read | stability |
 | bias start-up to 1 % | at most 2 us | 0.13 us | 0.13 us | 0.12 us | startup |
-| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -93.5 dB | | | thd |
+| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -96.4 dB | | | thd |
 | in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 187 uVrms | 155 uVrms | 218 uVrms | noise |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow |
 
-Every figure comes from one run of `signoff run signoff/araleap.toml` on 2026-12-23, on the schematic with junction areas and estimated wire loads. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C), and the settling and stability rows also run at -40 and 85 C as shown. None comes from an extracted layout, since the integrator is not drawn yet, and none from the model, which is not built yet.
+Every figure comes from the `signoff run signoff/araleap.toml` of one CI run (`.ci/run` on a clean clone, 2026-12-23), on the schematic with junction areas and estimated wire loads. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C), and the settling and stability rows also run at -40 and 85 C as shown. None comes from an extracted layout, since the integrator is not drawn yet, and none from the model, which is not built yet.
 
 The rows not yet met and the parts not yet built are listed in signoff/pending, which CI prints.
+
+### 1.1 Records outside CI
+
+The benches below were also run at corners that their rows do not name, each once with `signoff sim` on the schematic. They ran before the VCM divider reached its present 4 kOhm per side, with 8 kOhm (thd, settling at fast) or 27 kOhm per side (settling at typical).
+
+| bench | corner | figure |
+|---|---|---|
+| thd | slow | -92.1 dB |
+| thd | fast | -99.3 dB |
+| settling | typical, 27 C | 0.0084 % |
+| settling | fast, -40 C and 85 C | 0.0054 %, 0.0029 % |
+
 
 ## 2 Commands
 
@@ -72,7 +84,7 @@ One whole-filter transient (the passband deck, 27.1 us simulated at the typical 
 
 ### 4.1 CI wall time
 
-CI_TIME
+The CI run that made the figures of Sec. 1 took 2072 s of wall time (34.5 minutes, as .ci/run prints it) and 194 CPU-minutes on the machine's 8 cores, against the specification's aim of 30 minutes. The three 27 us transients at each corner (passband, stopband and thd) set most of it.
 
 ## 5 Layout of the repository
 
