@@ -65,9 +65,9 @@ VCM is AVDD/2, made by a gated divider inside the cell.
 
 EN must stay low until both supplies are in range. Without DVDD the level shifters rest in power-down, so AVDD alone draws only leakage.
 
-The outputs must see at most 1 pF per side. Stage 5 drives them directly, and its settling and phase margin are verified with that load.
+The outputs must see at most 1 pF per side. Stage 5 drives them directly, and its settling and differential phase margin are simulated with that load. Its common-mode phase margin is not read yet.
 
-The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband without attenuation. The stage ahead of the filter must attenuate such tones by at least 36 dB.
+The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband. Stage 1 samples its two input plates half a period apart, which attenuates a 7.7 MHz tone by about 21 dB at its 300 kHz alias (stopband bench) and a tone near 16 MHz hardly at all. The stage ahead of the filter must attenuate such tones by at least 36 dB.
 
 4 Wake-up
 =========

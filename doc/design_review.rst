@@ -9,7 +9,7 @@ Araleap design review
 1 Findings of the plan review
 =============================
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete cases through it by reading and arithmetic. Each finding below was checked against the plan, which carries its fix. The table gives the failing case, its severity, the fix and the test or run that covers it. A row whose bench is not built yet names its entry in signoff/pending. The figures come from one run of ``signoff run signoff/araleap.toml`` on the schematic.
+The plan was reviewed before design work against concrete cases, worked through by reading and arithmetic. Each finding below is held in the plan with its fix. The table gives the failing case, its severity, the fix and the test or run that covers it. A row whose bench is not built yet names its entry in signoff/pending. The figures come from one run of ``signoff run signoff/araleap.toml`` on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +69,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 2 Cases of the second review
 ============================
 
-A second reading of the plan and the specification raised the cases below. Each was held against the design as built.
+A second reading of the plan and the specification raised the cases below. Each was held against the design as built and held for the plan.
 
 .. list-table::
    :header-rows: 1

@@ -84,7 +84,7 @@ One whole-filter transient (the passband deck, 27.1 us simulated at the typical 
 
 ### 4.1 CI wall time
 
-The CI run that made the figures of Sec. 1 took 2072 s of wall time (34.5 minutes, as .ci/run prints it) and 194 CPU-minutes on the machine's 8 cores, against the specification's aim of 30 minutes. The three 27 us transients at each corner (passband, stopband and thd) set most of it.
+The CI run that made the figures of Sec. 1 took 2072 s of wall time (34.5 minutes, as .ci/run prints it) and 194 CPU-minutes on the machine's 8 cores, while three other simulations shared the machine. A second run of the same simulations on a clean clone, with the machine otherwise idle, took 1602 s (26.7 minutes), within the specification's aim of 30 minutes. The 27 us transients at each corner (passband, stopband and thd) set most of it.
 
 ## 5 Layout of the repository
 
