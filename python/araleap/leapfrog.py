@@ -6,7 +6,7 @@ import dataclasses
 
 import numpy as np
 
-from . import ladder
+from . import ladder, sampled
 
 STAGES = 5
 UNIT_FARAD = 50e-15
@@ -75,16 +75,14 @@ def states(network, frequency_hz, clock_hz=ladder.CLOCK_HZ, real_input=False, ra
     for index, frequency in enumerate(frequency_hz):
         delay = np.exp(-2j * np.pi * frequency / clock_hz)
         half_delay = np.exp(-1j * np.pi * frequency / clock_hz)
-        matrix = np.diag(np.full(STAGES, 1 - delay))
+        stage_branches = [[(branch.source, branch.switched, ratio) for branch, ratio in zip(branches, ratios[stage])]
+                          for stage, branches in enumerate(network.branches)]
         drive = np.zeros(STAGES, dtype=complex)
-        for stage, branches in enumerate(network.branches):
-            for branch, ratio in zip(branches, ratios[stage]):
-                weight = ratio * ((1 + delay) if branch.switched else (1 - delay))
-                if branch.source == "in":
+        for stage, branches in enumerate(stage_branches):
+            for source, _, ratio in branches:
+                if source == "in":
                     drive[stage] += ratio * (1 + (half_delay if real_input else delay))
-                else:
-                    matrix[stage, branch.source] -= weight
-        out[:, index] = np.linalg.solve(matrix, drive)
+        out[:, index] = np.linalg.solve(sampled.state_matrix(stage_branches, delay), drive)
     return out
 
 

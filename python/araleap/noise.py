@@ -12,6 +12,8 @@ import sys
 
 import numpy as np
 
+from . import sampled
+
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
 CLOCK_HZ = 8e6
@@ -87,17 +89,11 @@ def transfer(branches, frequency_hz, clock_hz=CLOCK_HZ):
     The state equations are those of the leapfrog synthesis, sampled at the end of phase 2.
     """
     frequency_hz = np.atleast_1d(np.asarray(frequency_hz, dtype=float))
+    stage_branches = [[(branch.source, branch.switched, branch.ratio) for branch in stage] for stage in branches]
     out = np.zeros((frequency_hz.size, STAGES, STAGES), dtype=complex)
     for index, frequency in enumerate(frequency_hz):
         delay = np.exp(-2j * np.pi * frequency / clock_hz)
-        matrix = np.diag(np.full(STAGES, 1 - delay))
-        for stage, stage_branches in enumerate(branches):
-            for branch in stage_branches:
-                if branch.source == "in":
-                    continue
-                weight = branch.ratio * ((1 + delay) if branch.switched else (1 - delay))
-                matrix[stage, branch.source] -= weight
-        out[index] = np.linalg.inv(matrix)
+        out[index] = np.linalg.inv(sampled.state_matrix(stage_branches, delay))
     return out
 
 
@@ -191,11 +187,11 @@ def contributions(totals, branches, temperature_c, band_hz=BAND_HZ, clock_hz=CLO
 
         # phase 1: sampled charge of each switched branch, referred to the stage's output
         for index, branch in enumerate(switched_branches(branches, stage), 1):
-            sampled = totals[f"branch{stage + 1}{index}"] ** 2
+            branch_variance = totals[f"branch{stage + 1}{index}"] ** 2
             if branch.source != stage:
                 floor = 2 * thermal / (branch.units * UNIT_FARAD)
-                floor_share = min(floor_share, sampled / floor)
-            found[(stage, f"branch{index}")] = in_band_variance(sampled * branch.ratio**2, stored_gain, frequency, clock_hz)
+                floor_share = min(floor_share, branch_variance / floor)
+            found[(stage, f"branch{index}")] = in_band_variance(branch_variance * branch.ratio**2, stored_gain, frequency, clock_hz)
 
         # phase 1: output noise that other stages sample
         read_gain = np.abs(output @ read_vector(branches, stage)) ** 2
