@@ -16,8 +16,8 @@ aout  [pre_d rst_d ready_d] [pre rst ready] sequencer_out
 * ------------------------------------------------------------------------------
 * Estimated pin and wire loads of the standard cells
 * ------------------------------------------------------------------------------
-* Ten flops share the clock. The bridges alone would leave clk with only the
-* driver's junctions, and its edge then stalled the time step at the threshold.
+* Ten flops share the clock. The bridges draw no current, so without these the
+* clock copy would see only its driver's junctions.
 cclk   clk   avss 30f
 cen    en    avss 10f
 .ends sequencer
