@@ -28,11 +28,16 @@ vavss avss 0 0
 * ------------------------------------------------------------------------------
 * Clock through 50 Ohm, enable through 1 kOhm
 * ------------------------------------------------------------------------------
-* The clock's first rising edge is at 125 ns, so end-of-phase-2 samples fall on
-* whole clock periods.
+* Phase 2 runs while CLK is high. The first CLK fall is at 125 ns, so samples
+* at the end of phase 2 fall on whole clock periods.
 vclock clock_source 0 pulse(0 {vdd} {0.5/clock_hz - 0.5n} 1n 1n {0.5/clock_hz - 1n} {1/clock_hz})
 rclock clock_source clk 50
-venable enable_source 0 pwl(0 0 {enable_s} 0 {enable_s + 1n} {dvdd})
+* EN rises at enable_s. A deck that sets drop_s, again_s and off_s after
+* including this file also drops EN, raises it again and drops it once more.
+.param drop_s=1 again_s=2 off_s=3
+venable enable_source 0 pwl(0 0 {enable_s} 0 {enable_s + 1n} {dvdd}
++ {drop_s} {dvdd} {drop_s + 1n} 0 {again_s} 0 {again_s + 1n} {dvdd}
++ {off_s} {dvdd} {off_s + 1n} 0)
 renable enable_source en 1k
 
 * ------------------------------------------------------------------------------

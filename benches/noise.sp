@@ -7,23 +7,15 @@
 * and the post script folds each sampled variance into the band and shapes it
 * by the leapfrog transfer to the filter output.
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-
-.param vdd=3.3
-
 * The DC paths are noiseless. With 1 GOhm the operating point needs a
 * pseudo-transient far longer than the noise runs, so 1 MOhm is used. It moves
 * the phase-network totals by under 1 % against 100 MOhm at tt.
 .param dc_path=1meg
 
-.include ../spice/integrator.sp
-.include ../spice/bias.sp
 .include ../spice/capacitors.sp
 
-* KLU gives wrong .noise results, so the default solver is kept.
-.option method=gear reltol=1e-4
+* KLU returns no .noise result, so Sparse is named in case the default changes.
+.option method=gear reltol=1e-4 sparse
 
 * ------------------------------------------------------------------------------
 * Stage networks
@@ -47,7 +39,7 @@ xint vgp vgn outp outn
 + vcm vcm l1p l1n r1p r1n
 + outp outn l2p l2n r2p r2n
 + vcm vcm l3p l3n r3p r3n
-+ p1 p1b p2 p2b p1e p2e avss avdd avss avdd ibias en enb vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e avss avdd avss avdd ibias en enb cmfb cmfb vcm avdd avss integrator
 
 * capacitors
 xcip vgp outn avss cap1_int
@@ -71,7 +63,7 @@ xload3_couple1n vcm outn avss cap3_couple1
 rdcp outn vgp {dc_path} noisy=0
 rdcn outp vgn {dc_path} noisy=0
 bcmfb cmfb_dc avss v = (v(outp) + v(outn))/2 - v(vcm) + v(xint.vbref)
-rdcm xint.cmfb cmfb_dc {dc_path} noisy=0
+rdcm cmfb cmfb_dc {dc_path} noisy=0
 
 * sampled quantities
 ebranch1p branch1_half avss l1p r1p 1
@@ -94,7 +86,7 @@ xint vgp vgn outp outn
 + vcm vcm l1p l1n r1p r1n
 + vcm vcm l2p l2n r2p r2n
 + vcm vcm l3p l3n r3p r3n
-+ p1 p1b p2 p2b p1e p2e avss avdd avss avdd ibias en enb vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e avss avdd avss avdd ibias en enb cmfb cmfb vcm avdd avss integrator
 
 * capacitors
 xcip vgp outn avss cap2_int
@@ -114,7 +106,7 @@ xload3_from2n vcm outn avss cap3_from2
 rdcp outn vgp {dc_path} noisy=0
 rdcn outp vgn {dc_path} noisy=0
 bcmfb cmfb_dc avss v = (v(outp) + v(outn))/2 - v(vcm) + v(xint.vbref)
-rdcm xint.cmfb cmfb_dc {dc_path} noisy=0
+rdcm cmfb cmfb_dc {dc_path} noisy=0
 
 * sampled quantities
 ebranch1p branch1_half avss l1p r1p 1
@@ -135,7 +127,7 @@ xint vgp vgn outp outn
 + vcm vcm l1p l1n r1p r1n
 + vcm vcm l2p l2n r2p r2n
 + vcm vcm l3p l3n r3p r3n
-+ p1 p1b p2 p2b p1e p2e avss avdd avss avdd ibias en enb vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e avss avdd avss avdd ibias en enb cmfb cmfb vcm avdd avss integrator
 
 * capacitors
 xcip vgp outn avss cap3_int
@@ -163,7 +155,7 @@ xload5_couple3n vcm outn avss cap5_couple3
 rdcp outn vgp {dc_path} noisy=0
 rdcn outp vgn {dc_path} noisy=0
 bcmfb cmfb_dc avss v = (v(outp) + v(outn))/2 - v(vcm) + v(xint.vbref)
-rdcm xint.cmfb cmfb_dc {dc_path} noisy=0
+rdcm cmfb cmfb_dc {dc_path} noisy=0
 
 * sampled quantities
 ebranch1p branch1_half avss l1p r1p 1
@@ -184,7 +176,7 @@ xint vgp vgn outp outn
 + vcm vcm l1p l1n r1p r1n
 + vcm vcm l2p l2n r2p r2n
 + vcm vcm l3p l3n r3p r3n
-+ p1 p1b p2 p2b p1e p2e avss avdd avss avdd ibias en enb vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e avss avdd avss avdd ibias en enb cmfb cmfb vcm avdd avss integrator
 
 * capacitors
 xcip vgp outn avss cap4_int
@@ -204,7 +196,7 @@ xload5_from4n vcm outn avss cap5_from4
 rdcp outn vgp {dc_path} noisy=0
 rdcn outp vgn {dc_path} noisy=0
 bcmfb cmfb_dc avss v = (v(outp) + v(outn))/2 - v(vcm) + v(xint.vbref)
-rdcm xint.cmfb cmfb_dc {dc_path} noisy=0
+rdcm cmfb cmfb_dc {dc_path} noisy=0
 
 * sampled quantities
 ebranch1p branch1_half avss l1p r1p 1
@@ -225,7 +217,7 @@ xint vgp vgn outp outn
 + vcm vcm l1p l1n r1p r1n
 + outp outn l2p l2n r2p r2n
 + vcm vcm l3p l3n r3p r3n
-+ p1 p1b p2 p2b p1e p2e avss avdd avss avdd ibias en enb vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e avss avdd avss avdd ibias en enb cmfb cmfb vcm avdd avss integrator
 
 * capacitors
 xcip vgp outn avss cap5_int
@@ -249,7 +241,7 @@ cloadn outn avss 1p
 rdcp outn vgp {dc_path} noisy=0
 rdcn outp vgn {dc_path} noisy=0
 bcmfb cmfb_dc avss v = (v(outp) + v(outn))/2 - v(vcm) + v(xint.vbref)
-rdcm xint.cmfb cmfb_dc {dc_path} noisy=0
+rdcm cmfb cmfb_dc {dc_path} noisy=0
 
 * sampled quantities
 ebranch1p branch1_half avss l1p r1p 1
@@ -399,21 +391,27 @@ end
 * ------------------------------------------------------------------------------
 
 * Plots are destroyed before each run so that a failed analysis leaves no old
-* total behind.
+* total behind. Each run also lists the integrated noise of every device, which
+* the post script checks for sign and finiteness.
 echo "quantity phase volts" > noise_totals.txt
 foreach quantity branch11 branch12 branch13 branch21 branch22 branch31 branch32 branch41 branch42 branch51 branch52 held1 held2 held3 held4 held5
   destroy all
-  noise v($quantity) vavdd dec 20 1k 100g
+  noise v($quantity) vavdd dec 20 1k 100g 1
   echo "$quantity 1 $&onoise_total" >> noise_totals.txt
+  set listing = noise_devices_{$quantity}.txt
+  print all > $listing
 end
 foreach quantity stored1 stored2 stored3 stored4 stored5
   destroy all
-  noise v($quantity) vavdd dec 20 1k 100g
+  noise v($quantity) vavdd dec 20 1k 100g 1
   echo "$quantity 2 $&onoise_total" >> noise_totals.txt
+  set listing = noise_devices_{$quantity}.txt
+  print all > $listing
 end
 destroy all
-noise v(rcheck) vavdd dec 20 1k 100g
+noise v(rcheck) vavdd dec 20 1k 100g 1
 echo "resistor 0 $&onoise_total" >> noise_totals.txt
+print all > noise_devices_resistor.txt
 .endc
 
 .end

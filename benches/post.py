@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
-from araleap import measure  # noqa: E402
+from araleap import measure, wakeup  # noqa: E402
 
 # record of 80 clock periods after 8 time constants of the slowest pole
 RECORD = ["--start", "17.1e-6", "--stop", "27.1e-6"]
@@ -28,7 +28,19 @@ FIGURES = {
 }
 
 
+def wakeup_figures():
+    supplies = []
+    for name in ("SIGNOFF_VDD", "SIGNOFF_DVDD"):
+        if name not in os.environ:
+            print(f"post: {name} is not set", file=sys.stderr)
+            return 1
+        supplies.append(os.environ[name])
+    return wakeup.main(["--vdd", supplies[0], "--dvdd", supplies[1]])
+
+
 def main(bench):
+    if bench.startswith("wakeup"):
+        return wakeup_figures()
     if bench not in FIGURES:
         print(f"post: no figures for bench {bench}", file=sys.stderr)
         return 1

@@ -1,28 +1,55 @@
 * ------------------------------------------------------------------------------
-* powerdown.sp : supply current with EN low and the clock running
+* powerdown.sp : standing current after EN falls, mid-count and while filtering
 * ------------------------------------------------------------------------------
 
 .param vdd=3.3
 .param tone1_hz=300k tone1_vpp=0.1
 .param tone2_hz=1.2e6 tone2_vpp=0
 .param tone3_hz=7.7e6 tone3_vpp=0
-.param enable_s=1
+.param enable_s=100n
 .include harness.sp
+
+* EN falls mid-count, rises again, and falls once more while the filter runs.
+.param drop_s=1.2u again_s=4.0u off_s=7.5u
 
 .control
 set xtrtol=7
-save v(avdd) v(dvdd) i(vavdd) i(vdvdd)
-tran 5n 4u 0 5n uic
+save v(en) i(vavdd) i(vdvdd)
+tran 5n 10.5u 0 5n uic
 
-* Nodes start at zero, so the first microseconds hold charging currents.
-* The average over the last 8 clock periods is the standing current.
-let supply_a = -(i(vavdd) + i(vdvdd))
-meas tran average_a avg supply_a from=3u to=4u
-meas tran avdd_a avg i(vavdd) from=3u to=4u
-meas tran dvdd_a avg i(vdvdd) from=3u to=4u
-let supply_ua = 1e6*abs(average_a)
-let avdd_ua = -1e6*avdd_a
-let dvdd_ua = -1e6*dvdd_a
-print supply_ua avdd_ua dvdd_ua
+* ------------------------------------------------------------------------------
+* Standing current of each supply
+* ------------------------------------------------------------------------------
+* Averages run over whole clock periods, since each CLK edge still moves charge
+* through the input gate. Each case gives the sum of the two supplies'
+* magnitudes, so a current from AVDD into DVDD cannot cancel.
+meas tran count_early_avdd_a avg i(vavdd) from=3.0u to=3.5u
+meas tran count_early_dvdd_a avg i(vdvdd) from=3.0u to=3.5u
+meas tran count_late_avdd_a avg i(vavdd) from=3.5u to=4.0u
+meas tran count_late_dvdd_a avg i(vdvdd) from=3.5u to=4.0u
+meas tran filter_early_avdd_a avg i(vavdd) from=8.5u to=9.5u
+meas tran filter_early_dvdd_a avg i(vdvdd) from=8.5u to=9.5u
+meas tran filter_late_avdd_a avg i(vavdd) from=9.5u to=10.5u
+meas tran filter_late_dvdd_a avg i(vdvdd) from=9.5u to=10.5u
+let count_early_ua = 1e6*(abs(count_early_avdd_a) + abs(count_early_dvdd_a))
+let count_late_ua = 1e6*(abs(count_late_avdd_a) + abs(count_late_dvdd_a))
+let filter_early_ua = 1e6*(abs(filter_early_avdd_a) + abs(filter_early_dvdd_a))
+let filter_late_ua = 1e6*(abs(filter_late_avdd_a) + abs(filter_late_dvdd_a))
+let dvdd_ua = 1e6*abs(filter_late_dvdd_a)
+print count_early_ua count_late_ua filter_early_ua filter_late_ua dvdd_ua
+
+* A case counts once the two halves of its window agree within 20 %.
+let count_drift = abs(count_early_ua - count_late_ua)/count_late_ua
+let filter_drift = abs(filter_early_ua - filter_late_ua)/filter_late_ua
+print count_drift filter_drift
+if (count_drift lt 0.2) and (filter_drift lt 0.2)
+  let cases = vector(2)
+  let cases[0] = (count_early_ua + count_late_ua)/2
+  let cases[1] = (filter_early_ua + filter_late_ua)/2
+  let supply_ua = vecmax(cases)
+  print supply_ua
+else
+  echo "powerdown: the current still moves after EN fell, so no figure"
+end
 .endc
 .end

@@ -62,6 +62,30 @@ cwp2b p2b avss 200f
 cwp1e p1e avss 150f
 cwp2e p2e avss 150f
 
+* estimated wire loads of the summing nodes and outputs, which an extracted
+* integrator carries itself (wire=0)
+.param wire=1
+cwvg1p vg1p avss {20f*wire}
+cwvg1n vg1n avss {20f*wire}
+cwo1p o1p avss {40f*wire}
+cwo1n o1n avss {40f*wire}
+cwvg2p vg2p avss {20f*wire}
+cwvg2n vg2n avss {20f*wire}
+cwo2p o2p avss {40f*wire}
+cwo2n o2n avss {40f*wire}
+cwvg3p vg3p avss {20f*wire}
+cwvg3n vg3n avss {20f*wire}
+cwo3p o3p avss {40f*wire}
+cwo3n o3n avss {40f*wire}
+cwvg4p vg4p avss {20f*wire}
+cwvg4n vg4n avss {20f*wire}
+cwo4p o4p avss {40f*wire}
+cwo4n o4n avss {40f*wire}
+cwvg5p vg5p avss {20f*wire}
+cwvg5n vg5n avss {20f*wire}
+cwo5p o5p avss {40f*wire}
+cwo5n o5n avss {40f*wire}
+
 * ------------------------------------------------------------------------------
 * Bias and VCM
 * ------------------------------------------------------------------------------
@@ -84,7 +108,7 @@ xint1 vg1p vg1n o1p o1n
 + s1n s1p a11p a11n b11p b11n
 + o1p o1n a12p a12n b12p b12n
 + o2p o2n a13p a13n b13p b13n
-+ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias1 en enb vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias1 en enb cm1 cm1 vcm avdd avss integrator
 xc1ip vg1p o1n avss cap1_int
 xc1in vg1n o1p avss cap1_int
 xc11p b11p a11p avss cap1_input
@@ -105,7 +129,7 @@ xint2 vg2p vg2n o2p o2n
 + o1n o1p a21p a21n b21p b21n
 + o3p o3n a22p a22n b22p b22n
 + vcm vcm a23p a23n b23p b23n
-+ p1 p1b p2 p2b p1e p2e avdd avss pre preb ibias2 en enb vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e avdd avss pre preb ibias2 en enb cm2 cm2 vcm avdd avss integrator
 xc2ip vg2p o2n avss cap2_int
 xc2in vg2n o2p avss cap2_int
 xc21p b21p a21p avss cap2_from1
@@ -120,7 +144,7 @@ xint3 vg3p vg3n o3p o3n
 + vcm vcm a31p a31n b31p b31n
 + vcm vcm a32p a32n b32p b32n
 + vcm vcm a33p a33n b33p b33n
-+ p1 p1b p2 p2b p1e p2e avdd avss pre preb ibias3 en enb vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e avdd avss pre preb ibias3 en enb cm3 cm3 vcm avdd avss integrator
 xc3ip vg3p o3n avss cap3_int
 xc3in vg3n o3p avss cap3_int
 xc33p vg3p o1p avss cap3_couple1
@@ -135,7 +159,7 @@ xint4 vg4p vg4n o4p o4n
 + vcm vcm a41p a41n b41p b41n
 + o5p o5n a42p a42n b42p b42n
 + vcm vcm a43p a43n b43p b43n
-+ p1 p1b p2 p2b p1e p2e avdd avss pre preb ibias4 en enb vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e avdd avss pre preb ibias4 en enb cm4 cm4 vcm avdd avss integrator
 xc4ip vg4p o4n avss cap4_int
 xc4in vg4n o4p avss cap4_int
 xc42p b42p a42p avss cap4_from5
@@ -148,7 +172,7 @@ xint5 vg5p vg5n o5p o5n
 + s5n s5p a51p a51n b51p b51n
 + o5p o5n a52p a52n b52p b52n
 + vcm vcm a53p a53n b53p b53n
-+ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias5 en enb vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias5 en enb cm5 cm5 vcm avdd avss integrator
 xc5ip vg5p o5n avss cap5_int
 xc5in vg5n o5p avss cap5_int
 xc51p b51p a51p avss cap5_from4

@@ -2,10 +2,6 @@
 * startup.sp : bias start-up from the zero-current state
 * ------------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-
 .param vdd=3.3
 .include ../spice/bias.sp
 .include ../spice/opamp.sp

@@ -49,12 +49,12 @@ The plan was reviewed before design work against concrete cases, worked through 
      - At slow and -40 C with AVDD at 3.6 V and DVDD at 1.08 V, the level shifters are slowest, and this crossing is in no corner. A late shifter moves the release out of phase 1.
      - Weakens verification
      - RST and PRE are retimed by flops in the AVDD domain on the phase-1 edge. A level-shifter bench with its own row runs that crossing.
-     - Pending (``levelshift_delay``).
+     - Own row levelshift_delay at slow with AVDD at 3.0 and 3.6 V, 20 mismatch samples, at most 4.84 ns against a 62.5 ns limit. The crossings show the delay is longest at low AVDD.
    * - R7
      - With AVDD up and DVDD absent, each shifter latch takes a random state, and an enable that comes up high draws milliamperes. With AVDD ramping slowly, READY rises before the op-amps have headroom.
      - Misses a limit
      - The shifters rest in power-down (enable low, reset high) without DVDD. The datasheet requires EN low until both supplies are in range. A bench ramps each supply with the other present.
-     - Pending (``supply_ramps``).
+     - Own rows supply_ramps_rest, supply_ramps_level and supply_ramps_settle, at slow and fast with 20 mismatch samples each, on benches/blocks/supply_ramps.sp (AVDD alone, both ramp orders with EN low, DVDD falling with EN high).
    * - R8
      - Stage 1 samples its two input plates half a period apart, so its weight is (1 + z^-1/2). This adds 0.045 dB at 300 kHz and 0.19 dB at 612 kHz and takes 0.76 dB from the 1.2 MHz attenuation.
      - Weakens verification
@@ -90,3 +90,58 @@ A second reading of the plan and the specification raised the cases below. Each 
      - Misses a limit
      - The op-amp output stage is held off while PRE is high (its gate line is opened and pulled off). PRE lasts 6 cycles and RST 18, which leaves 12 cycles for the common-mode loop after the bias has settled and releases before 3 us.
      - Wakeup bench (release_us, cm_error_mv, bias_error_pct). Release is 2.40 us after EN at every corner. The common mode at release first missed at the slow corner (19.6 mV), because VCM moved when the integrators left reset. With a stiffer VCM divider it is 9.5 mV there, close to the 10 mV row.
+
+3 Findings of the review of the first landing
+=============================================
+
+The whole filter as first landed was read against the plan and rerun in part at the typical and slow corners. The findings below name the failing case, its severity, the fix and the run or test that covers it. Figures come from ``signoff sim`` runs on the schematic unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 28 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The stability bench broke the common-mode loop at the CMFB sense node, where the input pair's own common-mode path stays inside the loop, so every case read 180 degrees at 1 Hz and the locked cm_stability row printed nothing.
+     - Misses a limit
+     - The integrator brings out the CMFB output (cmfb) and the op-amp's control input (cmctl) as two ports that the top joins. A Tian break there alone still read 51 dB at 180 degrees, because a second, positive common-mode loop runs from the outputs through the integrating capacitors and reset switches to the input pair's tail. The bench reads that inner loop with the control input held and takes the margin of (1 + T_break)(1 + L).
+     - Stability bench (cm_phase_margin_deg), checked against a two-loop case with a closed-form answer (``test_stability_reading.py``). 69.8 degrees at tt on the schematic, 63.0 to 72.8 degrees over the corners that were run before the sign-off run. Halving reltol moved the tt figure by under 0.0001 degrees.
+   * - R11
+     - At slow with trapezoidal integration at reltol 1e-3 the output common mode wandered by about 16 mV from period to period after release, so the 9.5 mV figure was a draw from it. The deck sampled the end of phase 1 while the integrators were still in reset, and read the bias across the core's resistor.
+     - Makes verification wrong
+     - The wakeup decks run gear integration at reltol 1e-4. The common mode of every stage and the drain current of every op-amp mirror are sampled at the end of phase 2, at the first sample after release and at the first after READY, against a mean of 16 samples from 1.5 us after release that must not drift. EN rises just after a CLK fall, the phase that waits longest for its first counted edge. The earlier stop of such runs with "timestep too small" did not occur again at slow, with reltol 1e-4 or 5e-5.
+     - Wakeup bench (cm_error_mv, bias_error_pct) and ``test_wakeup.py``. At slow 5.37 mV with reltol 1e-4 (make wakeup-sweep, every EN phase within 5.36 to 5.38 mV). Halving reltol moved the figure by 0.04 mV. The plan's design target of 5 mV is missed by 0.4 mV at slow.
+   * - R12
+     - The powerdown bench never raised EN, started every node from 0 V and read nodes still charging, and took the magnitude of the signed sum of both supplies, so a current from AVDD into DVDD cancelled.
+     - Weakens verification
+     - The deck enables the filter, drops EN mid-count and again while filtering, and adds each supply's own average magnitude over whole clock periods once the two halves of its window agree. A survey of every node in power-down found no gate near mid-rail in a branch that can conduct.
+     - Powerdown bench (supply_ua) at fast, 85 C. The sequencer's standard cells are not in the figure, since it still runs as co-simulated RTL.
+   * - R13
+     - Without DVDD the loss detector pulled its sense node up through three stacked thresholds, so at slow the shifters rested 17 to 22 us after DVDD fell, and the RST and PRE shifters rested released.
+     - Weakens verification
+     - One detector for the three shifters with an always-on pull-up of four long PMOS in series, and a rest device on either latch node of each channel, so EN rests low and RST and PRE rest high.
+     - Own rows supply_ramps_rest, supply_ramps_level, supply_ramps_settle and the standing currents, at slow and fast with 20 mismatch samples: rest within 2.13 us, wrong level at most 0.18 mV. Own row levelshift_delay at slow, 3.0 and 3.6 V, 20 samples: at most 4.84 ns.
+   * - R14
+     - EN falling mid-count was tried only in the logic bench.
+     - Weakens verification
+     - A whole-filter deck drops EN after ten counted cycles and raises it again just after a CLK fall, and judges release, common mode and bias from the last rise.
+     - Own rows wakeup_toggle, wakeup_toggle_cm and wakeup_toggle_bias at slow.
+   * - R15
+     - The block benches named the kit by an absolute path and kept one copy of the clockgen deck for each corner, so they could not run at a crossing or under mismatch.
+     - Weakens verification
+     - Every block bench runs through ``signoff sim`` with the models, corners and seeds of the configuration, and has its own row. The clockgen bench is one deck for every corner.
+     - Own rows clockgen, clockgen_gap_mismatch, startup_mismatch and the level-shifter rows. The startup and noise decks carry no model lines.
+   * - R16
+     - The noise deck's 1 MOhm bench-only DC paths added their own noise to the estimate.
+     - Weakens verification
+     - Every bench-only resistor of the noise deck is noiseless (noisy=0), and each device's integrated noise is checked for sign and finiteness.
+     - Noise bench (output_uvrms): 186.2 uVrms at tt, which with the bench resistors noisy would read 225.4 uVrms.
+   * - R17
+     - Every whole-filter log warned that opamp, cmfb, tgate and nswitch were defined twice, once through integrator.sp and once in the sign-off cell netlist, so an edit to one copy would be silently ignored.
+     - Weakens verification
+     - The top cell no longer includes the listed cells, which come from the sign-off netlist as schematic or extracted layout. The noise deck includes neither integrator.sp nor bias.sp.
+     - Every whole-filter log of the sign-off run, which holds no redefinition warning.

@@ -5,10 +5,9 @@
 * (inkp from the source's p side) gives -C/Ci, a crossed one +C/Ci; coupling
 * capacitors run from a source's p output to vgkp and give +Cc/Ci.
 
-.include integrator.sp
-.include bias.sp
-.include clockgen.sp
-.include levelshift.sp
+* The cells integrator, bias, clockgen and levelshift come from the sign-off
+* netlist, as schematic or as extracted layout. Including integrator.sp here
+* would define its op-amp, CMFB and switches a second time.
 .include capacitors.sp
 .include sequencer.sp
 
@@ -18,9 +17,7 @@
 * Wake-up control
 * ------------------------------------------------------------------------------
 xsequencer clkd en pre_d rst_d ready dvdd avss sequencer
-xshift_en  en    en_a   enb_a  dvdd avdd avss levelshift
-xshift_rst rst_d rst_in rstb_x dvdd avdd avss levelshift
-xshift_pre pre_d pre_in preb_x dvdd avdd avss levelshift
+xshift     en rst_d pre_d en_a enb_a rst_in pre_in dvdd avdd avss levelshift
 xclock clk en_a rst_in pre_in p1 p1b p2 p2b p1e p2e rst rstb pre preb clkd dvdd avdd avss clockgen
 xbias en_a enb_a ibias1 ibias2 ibias3 ibias4 ibias5 vcm avdd avss bias
 
@@ -31,7 +28,7 @@ xint1 vg1p vg1n o1p o1n
 + inn inp a11p a11n b11p b11n
 + o1p o1n a12p a12n b12p b12n
 + o2p o2n a13p a13n b13p b13n
-+ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias1 en_a enb_a vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias1 en_a enb_a cm1 cm1 vcm avdd avss integrator
 xc1ip vg1p o1n avss cap1_int
 xc1in vg1n o1p avss cap1_int
 xc11p b11p a11p avss cap1_input
@@ -50,7 +47,7 @@ xint2 vg2p vg2n o2p o2n
 + o1n o1p a21p a21n b21p b21n
 + o3p o3n a22p a22n b22p b22n
 + vcm vcm a23p a23n b23p b23n
-+ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias2 en_a enb_a vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias2 en_a enb_a cm2 cm2 vcm avdd avss integrator
 xc2ip vg2p o2n avss cap2_int
 xc2in vg2n o2p avss cap2_int
 xc21p b21p a21p avss cap2_from1
@@ -65,7 +62,7 @@ xint3 vg3p vg3n o3p o3n
 + o2n o2p a31p a31n b31p b31n
 + o4p o4n a32p a32n b32p b32n
 + vcm vcm a33p a33n b33p b33n
-+ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias3 en_a enb_a vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias3 en_a enb_a cm3 cm3 vcm avdd avss integrator
 xc3ip vg3p o3n avss cap3_int
 xc3in vg3n o3p avss cap3_int
 xc31p b31p a31p avss cap3_from2
@@ -84,7 +81,7 @@ xint4 vg4p vg4n o4p o4n
 + o3n o3p a41p a41n b41p b41n
 + outp outn a42p a42n b42p b42n
 + vcm vcm a43p a43n b43p b43n
-+ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias4 en_a enb_a vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias4 en_a enb_a cm4 cm4 vcm avdd avss integrator
 xc4ip vg4p o4n avss cap4_int
 xc4in vg4n o4p avss cap4_int
 xc41p b41p a41p avss cap4_from3
@@ -99,7 +96,7 @@ xint5 vg5p vg5n outp outn
 + o4n o4p a51p a51n b51p b51n
 + outp outn a52p a52n b52p b52n
 + vcm vcm a53p a53n b53p b53n
-+ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias5 en_a enb_a vcm avdd avss integrator
++ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias5 en_a enb_a cm5 cm5 vcm avdd avss integrator
 xc5ip vg5p outn avss cap5_int
 xc5in vg5n outp avss cap5_int
 xc51p b51p a51p avss cap5_from4
@@ -108,6 +105,32 @@ xc52p b52p a52p avss cap5_damping
 xc52n b52n a52n avss cap5_damping
 xc53p vg5p o3p avss cap5_couple3
 xc53n vg5n o3n avss cap5_couple3
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads of the integrators' summing nodes and outputs
+* ------------------------------------------------------------------------------
+* The integrator's schematic holds none, since its drawn layout is matched
+* against it. These stand in until the whole filter simulates the extracted cell.
+cwvg1p vg1p avss 20f
+cwvg1n vg1n avss 20f
+cwo1p o1p avss 40f
+cwo1n o1n avss 40f
+cwvg2p vg2p avss 20f
+cwvg2n vg2n avss 20f
+cwo2p o2p avss 40f
+cwo2n o2n avss 40f
+cwvg3p vg3p avss 20f
+cwvg3n vg3n avss 20f
+cwo3p o3p avss 40f
+cwo3n o3n avss 40f
+cwvg4p vg4p avss 20f
+cwvg4n vg4n avss 20f
+cwo4p o4p avss 40f
+cwo4n o4n avss 40f
+cwvg5p vg5p avss 20f
+cwvg5n vg5n avss 20f
+cwo5p outp avss 40f
+cwo5n outn avss 40f
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads of the clock input and the phase lines

@@ -64,7 +64,7 @@ xmp_1e2    p1e     p1e_drv avdd    avdd  sg13_hv_pmos w=20u   l=0.4u  ng=4   $ 1
 xmn_1e2    p1e     p1e_drv avss    avss  sg13_hv_nmos w=8u    l=0.45u ng=2
 
 * lead delay
-xr_1       p1_n2   p1_rc   avss          rppd         w=0.5u  l=50u
+xr_1       p1_n2   p1_rc   avss          rppd         w=0.5u  l=70u   $ keeps the gap above 2 ns at ff with bcs passives
 xc_1       p1_rc   avss                  cap_cmim     w=5.77u l=5.77u
 xmp_1c     p1_lb   p1_rc   avdd    avdd  sg13_hv_pmos w=1u    l=0.4u  ng=1
 xmn_1c     p1_lb   p1_rc   avss    avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
@@ -97,7 +97,7 @@ xmp_2e2    p2e     p2e_drv avdd    avdd  sg13_hv_pmos w=20u   l=0.4u  ng=4
 xmn_2e2    p2e     p2e_drv avss    avss  sg13_hv_nmos w=8u    l=0.45u ng=2
 
 * lead delay
-xr_2       p2_n2   p2_rc   avss          rppd         w=0.5u  l=50u
+xr_2       p2_n2   p2_rc   avss          rppd         w=0.5u  l=70u
 xc_2       p2_rc   avss                  cap_cmim     w=5.77u l=5.77u
 xmp_2c     p2_lb   p2_rc   avdd    avdd  sg13_hv_pmos w=1u    l=0.4u  ng=1
 xmn_2c     p2_lb   p2_rc   avss    avss  sg13_hv_nmos w=0.5u  l=0.45u ng=1

@@ -15,12 +15,14 @@
 + in1p in1n l1p l1n r1p r1n
 + in2p in2n l2p l2n r2p r2n
 + in3p in3n l3p l3n r3p r3n
-+ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias en enb vcm avdd avss
++ p1 p1b p2 p2b p1e p2e rst rstb pre preb ibias en enb cmfb cmctl vcm avdd avss
 
 * ------------------------------------------------------------------------------
 * Amplifier and common-mode loop
 * ------------------------------------------------------------------------------
-xamp vgp vgn outp outn cmfb vbref ibias en enb pre preb avdd avss opamp
+* The CMFB output (cmfb) and the op-amp's control input (cmctl) are separate
+* ports that the top joins, so a bench can break the common-mode loop there.
+xamp vgp vgn outp outn cmctl vbref ibias en enb pre preb avdd avss opamp
 xcm  outp outn cmfb vcm vbref p1 p1b p2 p2b pre preb avdd avss cmfb
 
 * ------------------------------------------------------------------------------
@@ -69,12 +71,4 @@ xrstp vgp outn rst avss nswitch
 xrstn vgn outp rst avss nswitch
 xprep outp vcm pre avss nswitch
 xpren outn vcm pre avss nswitch
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwvgp vgp avss 20f
-cwvgn vgn avss 20f
-cwoutp outp avss 40f
-cwoutn outn avss 40f
 .ends integrator

@@ -103,3 +103,14 @@ def test_missing_column_fails(tmp_path):
 def test_window_outside_run_fails(tmp_path):
     path = waveform_file(tmp_path / "w.txt")
     assert measure.main(["--file", str(path), "--threshold", "1.65", "--start", "20e-6", "--stop", "30e-6", "gain", "--tone", "300e3", "--name", "g"]) == 1
+
+
+def test_samples_end_of_phase_two_before_each_clock_fall(tmp_path):
+    # the output is a ramp, so each sample gives its own instant
+    time = np.arange(0, 4.2e-6, 0.5e-9)
+    clock = np.where(((time - 62.5e-9) % (1 / CLOCK)) < 0.5 / CLOCK, 3.3, 0.0) * (time >= 62.5e-9)
+    columns = {"time": time, "clk": clock, "outp": time, "outn": 0 * time, "inp": time, "inn": 0 * time}
+    output, _, rate = measure.record(columns, 0.1e-6, 4.1e-6, 1.65)
+    falls = np.arange(1, 33) / CLOCK
+    assert rate == pytest.approx(CLOCK, rel=1e-6)
+    assert output == pytest.approx(falls - 2e-9, abs=1e-9)

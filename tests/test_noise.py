@@ -41,6 +41,17 @@ def totals_text(branches, share=1.2, held=200e-6, stored=80e-6, skip=None, overr
     return "\n".join(lines) + "\n"
 
 
+def write_listings(folder, text, extra=""):
+    """A device listing beside every total, with a switch and one silent bench resistor."""
+    for line in text.splitlines()[1:]:
+        name, _, volts = line.split()
+        (folder / f"noise_devices_{name}.txt").write_text(
+            f"inoise_total = 1.0e-03\n"
+            f"onoise_total = {volts}\n"
+            f"onoise_total_n.xstage11.xint.xs1pc.xm1.nsg13_hv_nmos = {volts}\n"
+            f"onoise_total_r.xstage11.rdcp = 0.000000e+00\n{extra}")
+
+
 # ------------------------------------------------------------------------------
 # Folding and band
 # ------------------------------------------------------------------------------
@@ -141,6 +152,76 @@ def test_missing_quantity_or_file_fails(tmp_path, ratio_file):
 
 
 # ------------------------------------------------------------------------------
+# Device listings
+# ------------------------------------------------------------------------------
+
+LISTING = """inoise_total = 1.096827e-04
+inoise_total_r1 = 1.425424e-04
+onoise_total = 5.0e-05
+onoise_total_r.xstage21.rdcn = 3.0e-05
+onoise_total_r.xstage21.rdcn_thermal = 3.0e-05
+onoise_total_r.xstage21.xbias.rdcm_check = 1.0e-05
+onoise_total_r2 = 4.0e-05
+onoise_total_n.xbias1.xr1.nr1_body 1/f noise = 2.0e-09
+"""
+
+
+def test_listing_is_read(tmp_path):
+    path = tmp_path / "listing.txt"
+    path.write_text(LISTING)
+    total, devices = noise.read_devices(path)
+    assert total == pytest.approx(5e-5)
+    assert devices["r2"] == pytest.approx(4e-5)
+    assert len(devices) == 5
+    assert devices["n.xbias1.xr1.nr1_body 1/f noise"] == pytest.approx(2e-9)
+
+
+def test_bench_share_counts_only_the_bench_paths(tmp_path):
+    path = tmp_path / "listing.txt"
+    path.write_text(LISTING)
+    assert noise.bench_share(*noise.read_devices(path)) == pytest.approx(0.36)
+
+
+@pytest.mark.parametrize("line", [
+    "onoise_total_r2 = -nan",
+    "onoise_total_r2 = nan",
+    "onoise_total_r2 = -1.0e-06",
+    "onoise_total_r2 = inf",
+    "onoise_total_r2 =",
+    "onoise_total_r2 = Error:",
+    "onoise_total_r2 = 4.0e-05 V",
+    "frequency = 1.0e+03",
+])
+def test_negative_or_garbled_device_fails(tmp_path, line):
+    path = tmp_path / "listing.txt"
+    path.write_text(LISTING.replace("onoise_total_r2 = 4.0e-05", line))
+    with pytest.raises(noise.NoiseError):
+        noise.read_devices(path)
+
+
+def test_listing_without_total_or_file_fails(tmp_path):
+    path = tmp_path / "listing.txt"
+    path.write_text(LISTING.replace("onoise_total = 5.0e-05\n", ""))
+    with pytest.raises(noise.NoiseError, match="total"):
+        noise.read_devices(path)
+    with pytest.raises(noise.NoiseError):
+        noise.read_devices(tmp_path / "absent.txt")
+
+
+def test_listing_of_another_run_fails(tmp_path, ratio_file):
+    _, branches = noise.read_ratios(ratio_file)
+    text = totals_text(branches)
+    write_listings(tmp_path, text)
+    path = tmp_path / "totals.txt"
+    path.write_text(text)
+    totals = noise.read_totals(path, branches)
+    assert noise.check_devices(tmp_path, totals) == 0
+    totals["held2"] *= 1.01
+    with pytest.raises(noise.NoiseError, match="held2"):
+        noise.check_devices(tmp_path, totals)
+
+
+# ------------------------------------------------------------------------------
 # Combination
 # ------------------------------------------------------------------------------
 
@@ -184,13 +265,45 @@ def test_silent_or_loud_resistor_fails(tmp_path, ratio_file, volts):
 def test_main_prints_total_and_stages(tmp_path, ratio_file, capsys, monkeypatch):
     _, branches = noise.read_ratios(ratio_file)
     (tmp_path / "noise_totals.txt").write_text(totals_text(branches))
+    write_listings(tmp_path, totals_text(branches))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", str(TEMPERATURE_C))
     assert noise.main(["--ratios", str(ratio_file)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     stages = [float(figures[f"stage{stage}_uvrms"]) for stage in range(1, 6)]
     assert float(figures["output_uvrms"]) == pytest.approx(math.sqrt(sum(value**2 for value in stages)), rel=1e-5)
+    assert float(figures["bench_resistor_share_pct"]) == 0
     assert (tmp_path / "noise_contributions.csv").is_file()
+
+
+def test_main_shows_a_noisy_bench_resistor(tmp_path, ratio_file, capsys, monkeypatch):
+    _, branches = noise.read_ratios(ratio_file)
+    text = totals_text(branches)
+    (tmp_path / "noise_totals.txt").write_text(text)
+    write_listings(tmp_path, text)
+    held = noise.read_totals(tmp_path / "noise_totals.txt", branches)["held3"]
+    listing = tmp_path / "noise_devices_held3.txt"
+    listing.write_text(listing.read_text() + f"onoise_total_r.xstage31.rdcm = {held / 2:.6e}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", str(TEMPERATURE_C))
+    assert noise.main(["--ratios", str(ratio_file)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["bench_resistor_share_pct"]) == pytest.approx(25, rel=1e-4)
+
+
+@pytest.mark.parametrize("quantity", ["branch11", "stored5"])
+def test_main_fails_on_a_negative_device_or_missing_listing(tmp_path, ratio_file, monkeypatch, quantity):
+    _, branches = noise.read_ratios(ratio_file)
+    text = totals_text(branches)
+    (tmp_path / "noise_totals.txt").write_text(text)
+    write_listings(tmp_path, text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", str(TEMPERATURE_C))
+    listing = tmp_path / f"noise_devices_{quantity}.txt"
+    listing.write_text(listing.read_text() + "onoise_total_n.xstage12.xint.xs2pd.xm1 = -nan\n")
+    assert noise.main(["--ratios", str(ratio_file)]) == 1
+    listing.unlink()
+    assert noise.main(["--ratios", str(ratio_file)]) == 1
 
 
 def test_main_fails_on_garbled_totals(tmp_path, ratio_file, monkeypatch):

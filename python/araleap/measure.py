@@ -54,6 +54,10 @@ def rising_edges(time, clock, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def falling_edges(time, clock, threshold):
+    return rising_edges(time, -clock, -threshold)
+
+
 def sample(time, values, instants):
     if instants.size == 0 or instants[0] < time[0] or instants[-1] > time[-1]:
         raise MeasureError("sample instants lie outside the waveform")
@@ -78,11 +82,11 @@ def aliased(frequency_hz, rate_hz):
 
 
 def record(waves, start_s, stop_s, threshold, early_s=2e-9):
-    """Output and input differences sampled just before each clock rising edge (end of phase 2) within the window."""
+    """Output and input differences sampled just before each clock falling edge (end of phase 2) within the window."""
     for name in ("clk", "outp", "outn", "inp", "inn"):
         if name not in waves:
             raise MeasureError(f"waveform file has no column {name}")
-    edges = rising_edges(waves["time"], waves["clk"], threshold)
+    edges = falling_edges(waves["time"], waves["clk"], threshold)
     edges = edges[(edges > start_s) & (edges <= stop_s + 1e-12)]
     if edges.size < 16:
         raise MeasureError(f"only {edges.size} clock edges between {start_s:g} s and {stop_s:g} s")

@@ -8,6 +8,7 @@ import dataclasses
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -28,6 +29,9 @@ FLOOR_SHARE = 0.5
 # the deck's poly resistor on an ideal capacitor
 CHECK_FARAD = 1e-12
 CHECK_SHARE = (0.9, 1.1)
+
+# bench-only DC paths of every stage network, as ngspice names them
+BENCH_RESISTOR = re.compile(r"r\.(?:\S+\.)?rdc[pnm]")
 
 
 class NoiseError(Exception):
@@ -169,6 +173,56 @@ def read_totals(path, branches):
     return totals
 
 
+def read_devices(path):
+    """Integrated output noise of the run and of every device in it; each must be finite and not negative."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NoiseError(f"no device listing {path}")
+    total = None
+    devices = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        # OSDI devices name some sources with spaces ("nr1_body 1/f noise")
+        name, equals, text = (part.strip() for part in line.rpartition("="))
+        if not equals or not name or not text or " " in text:
+            raise NoiseError(f"{path}: garbled line '{line}'")
+        if name.startswith("inoise_total"):
+            continue
+        if not name.startswith("onoise_total"):
+            raise NoiseError(f"{path}: unexpected entry '{name}'")
+        try:
+            value = float(text)
+        except ValueError:
+            raise NoiseError(f"{path}: {name} is not a number ('{text}')") from None
+        if not math.isfinite(value) or value < 0:
+            raise NoiseError(f"{path}: {name} is {value}, so a device gives negative noise")
+        if name == "onoise_total":
+            total = value
+        else:
+            devices[name.removeprefix("onoise_total_")] = value
+    if not total:
+        raise NoiseError(f"{path}: no output total")
+    return total, devices
+
+
+def bench_share(total, devices):
+    """Share of the bench-only DC paths in one run's output variance."""
+    variance = sum(value**2 for name, value in devices.items() if BENCH_RESISTOR.fullmatch(name))
+    return variance / total**2
+
+
+def check_devices(folder, totals, tolerance=1e-4):
+    """Every run's device listing, against the total that the deck wrote; the largest bench-only share."""
+    share = 0.0
+    for name, value in totals.items():
+        total, devices = read_devices(pathlib.Path(folder) / f"noise_devices_{name}.txt")
+        if abs(total - value) > tolerance * value:
+            raise NoiseError(f"{name}: listing total {total:.6g} V against {value:.6g} V in the totals")
+        share = max(share, bench_share(total, devices))
+    return share
+
+
 # ------------------------------------------------------------------------------
 # Combination
 # ------------------------------------------------------------------------------
@@ -232,6 +286,7 @@ def main(argv=None):
             temperature = float(os.environ["SIGNOFF_TEMP"])
         _, branches = read_ratios(arguments.ratios)
         totals = read_totals(folder / arguments.totals, branches)
+        bench = check_devices(folder, totals)
         found, floor_share, resistor_share = contributions(totals, branches, temperature)
     except NoiseError as error:
         print(f"noise: {error}", file=sys.stderr)
@@ -247,6 +302,7 @@ def main(argv=None):
         print(f"stage{stage + 1}_uvrms = {math.sqrt(variance) * 1e6:.6g}")
     print(f"switch_ktc_share = {floor_share:.4g}")
     print(f"resistor_ktc_share = {resistor_share:.4g}")
+    print(f"bench_resistor_share_pct = {bench * 100:.4g}")
     return 0
 
 

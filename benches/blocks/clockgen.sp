@@ -1,8 +1,7 @@
 * ------------------------------------------------------------------------------
-* clockgen_bench.inc : clockgen with filter loads, timing and current
+* clockgen.sp : clockgen phases, retiming and current with filter loads
 * ------------------------------------------------------------------------------
 
-.include ../../spice/clockgen.sp
 .include ../../spice/switches.sp
 
 .option method=gear reltol=1e-4
@@ -124,8 +123,8 @@ cclkd      clkd    0       20f   $ sequencer clock pin and wire
 save v(avdd) v(clk) v(en) v(rst_in) v(pre_in) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p2e) v(rst) v(rstb) v(pre) v(preb) v(clkd) i(vavdd) i(vdvdd)
 tran 0.1n 3900n 0 0.2n uic
 
-define smaller(x, y) (x < y ? x : y)
-define larger(x, y) (x > y ? x : y)
+define smaller(x, y) (x lt y ? x : y)
+define larger(x, y) (x gt y ? x : y)
 
 let va = -1
 meas tran va find v(avdd) at=1000n
@@ -223,9 +222,9 @@ let retime_latency_max = 0
 let crossings = 0
 foreach line rst pre
   set input = "{$line}_in"
-  let high = v($line) > vm
+  let high = v($line) gt vm
   let n_points = length(high)
-  let first = mean(time < 600e-9)*n_points
+  let first = mean(time lt 600e-9)*n_points
   let steps = high[first+1,n_points-1] - high[first,n_points-2]
   let crossings = crossings + mean(abs(steps))*(n_points-1-first)
   let j = 1
@@ -274,9 +273,17 @@ let clkd_high    = -1
 meas tran clkd_off_max max v(clkd) from=3375n to=3875n
 meas tran clkd_high    max v(clkd) from=1000n to=1250n
 
+if missing > 0
+  echo "clockgen: $&missing events not found"
+  quit 1
+end
+
 * ------------------------------------------------------------------------------
 * Report
 * ------------------------------------------------------------------------------
+let gap_min_ns            = min(gap_p1_p2_min, gap_p2_p1_min)*ns
+let gap_max_ns            = max(gap_p1_p2_max, gap_p2_p1_max)*ns
+let width_min_ns          = min(width_p1_min, width_p2_min)*ns
 let gap_p1_p2_min_ns      = gap_p1_p2_min*ns
 let gap_p1_p2_max_ns      = gap_p1_p2_max*ns
 let gap_p2_p1_min_ns      = gap_p2_p1_min*ns
@@ -300,11 +307,13 @@ let enable_low_max_v      = low_max
 let enable_high_min_v     = high_min
 let clkd_off_v            = clkd_off_max
 let clkd_on_v             = clkd_high
-let missing_events        = missing
 print gap_p1_p2_min_ns gap_p1_p2_max_ns gap_p2_p1_min_ns gap_p2_p1_max_ns
 print width_p1_min_ns width_p2_min_ns lead_p1e_min_ns lead_p2e_min_ns
 print sep_p1e_min_ns sep_p2e_min_ns gap_complement_min_ns edge_max_ns
 print delay_clk_p1_ns retime_error_ns retime_latency_ns retime_crossings
 print supply_avdd_ua supply_dvdd_ua powerdown_ua
-print enable_low_max_v enable_high_min_v clkd_off_v clkd_on_v missing_events
+print enable_low_max_v enable_high_min_v clkd_off_v clkd_on_v
+print gap_min_ns gap_max_ns width_min_ns
 .endc
+
+.end

@@ -1,0 +1,24 @@
+* ------------------------------------------------------------------------------
+* wakeup_toggle.sp : wake-up after EN drops mid-count
+* ------------------------------------------------------------------------------
+
+.param vdd=3.3
+.param tone1_hz=300k tone1_vpp=0
+.param tone2_hz=1.2e6 tone2_vpp=0
+.param tone3_hz=7.7e6 tone3_vpp=0
+.param enable_s=100n
+.include harness.sp
+
+* The common mode at release is read to a millivolt, which trapezoidal
+* integration at reltol 1e-3 does not hold between periods.
+.option method=gear reltol=1e-4
+
+* EN drops after ten counted cycles and rises again just after a CLK fall. The
+* figures are judged from the last rise.
+.param drop_s=1.6u again_s=1.876u
+.csparam stop_s=8u
+
+.control
+.include wakeup_record.inc
+.endc
+.end

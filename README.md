@@ -38,7 +38,24 @@ The table below holds the figures of the specification's rows. Each names its be
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow |
 
-Every figure comes from the `signoff run signoff/araleap.toml` of one CI run (`.ci/run` on a clean clone, 2026-12-23), on the schematic with junction areas and estimated wire loads. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C), and the settling and stability rows also run at -40 and 85 C as shown. None comes from an extracted layout, since the integrator is not drawn yet, and none from the model, which is not built yet.
+The figures above come from the `signoff run signoff/araleap.toml` of the CI run of an earlier landing (2026-12-23), on the schematic with junction areas and estimated wire loads. Since then the benches have changed (wake-up read at the end of phase 2 with gear integration, power-down read after EN falls from operation, common-mode margin read, level-shifter and clock-generator rows added), and the sign-off run of this version has not been recorded here yet. The runs below were made with `signoff sim` while the design was changed, each on the schematic unless it says extracted:
+
+| row | figure | run |
+|---|---|---|
+| gain at 300 kHz | 0.0192 dB | passband, typical |
+| active power | 14.5 mW | passband, typical |
+| attenuation at 1.2 MHz | 56.9 dB (typical), 57.0 dB (fast, extracted integrator) | stopband |
+| release after EN | 2.39 to 2.50 us over EN phase | make wakeup-sweep, slow |
+| output common mode at release | 5.37 mV (slow), 1.71 mV (fast), 5.06 mV (typical, extracted) | wakeup |
+| same, under mismatch | 2.91 to 7.58 mV over 10 samples | make wakeup-mismatch, slow |
+| EN dropped mid-count | release 2.50 us, 5.38 mV | wakeup_toggle, slow |
+| power-down current | 0.133 uA, sequencer cells excluded | powerdown, fast |
+| settling error | 0.014 % (-40 C), 0.008 % (85 C) on the schematic; 0.112 %, 0.117 % extracted | settling, slow |
+| differential and common-mode margin | 70.6 and 69.8 deg (typical); 63.0 deg common mode at fast, 85 C, extracted | stability |
+| THD (stretch) | -96.9 dB | thd, typical |
+| noise (stretch, estimate) | 186.2 uVrms | noise, typical |
+
+The integrator is drawn (layout/integrator.py) and judged in signoff/integrator.toml: DRC and LVS pass, and its extracted settling misses the row, so the whole filter still simulates the schematic integrator. The reltol halving of each whole-filter figure is in doc/notes/tolerance_of_whole_filter_figures.rst.
 
 The rows not yet met and the parts not yet built are listed in signoff/pending, which CI prints.
 
