@@ -6,9 +6,9 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all capacitors rtl layout layout-png test simulate signoff crossings wakeup-sweep wakeup-mismatch clean
+.PHONY: all capacitors rtl sequencer-cells layout layout-png test simulate signoff crossings wakeup-sweep wakeup-mismatch response-sweep wakeup-record plots model-sweep clean
 
-all: capacitors rtl layout
+all: capacitors rtl sequencer-cells layout
 
 # ------------------------------------------------------------------------------
 # Generated views
@@ -24,6 +24,28 @@ rtl: build/sequencer.vvp
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Sequencer in standard cells
+# ------------------------------------------------------------------------------
+# The flow's own synthesis step writes the netlist, so the decks simulate the
+# cells that the flow places.
+
+SYNTH_WORK    := build/synth
+SYNTH_NETLIST := $(SYNTH_WORK)/results/ihp-sg13g2/sequencer/base/1_2_yosys.v
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+sequencer-cells: build/sequencer_cells.sp
+
+$(SYNTH_NETLIST): rtl/sequencer.sv flow/config.mk flow/constraint.sdc
+	rm -rf $(SYNTH_WORK)
+	mkdir -p $(SYNTH_WORK)
+	TMPDIR=/tmp NUM_CORES=1 $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(SYNTH_WORK) synth > $(SYNTH_WORK)/synth.log 2>&1 \
+		|| { tail -n 20 $(SYNTH_WORK)/synth.log; exit 1; }
+
+build/sequencer_cells.sp: $(SYNTH_NETLIST) python/araleap/sequencer_cells.py
+	$(PYTHON) -m araleap.sequencer_cells $(SYNTH_NETLIST) --cells $(STDCELL_SPICE) --out $@
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -75,6 +97,20 @@ wakeup-sweep: all
 
 wakeup-mismatch: all
 	signoff sim benches/mismatch.toml wakeup --corner slow --samples 10 -j $(CORES) --out build/records/wakeup_mismatch
+
+model-sweep: all
+	signoff sim signoff/araleap.toml model_ripple --corner tt,slow,fast --samples 0 --at sweep=1 -j 2 --out build/records/model_sweep
+	$(PYTHON) -m araleap.model_sweep build/records/model_sweep build/records/model_sweep.csv
+
+response-sweep: all
+	signoff sim benches/records.toml response --corner tt --at tone_set=1,2,3,4 -j 2 --out build/records/response
+	$(PYTHON) -m araleap.response table build/records/response/spec/response --out build/records/response_tt.csv
+
+wakeup-record: all
+	signoff sim signoff/araleap.toml wakeup --corner tt --out build/records/wakeup_tt
+
+plots:
+	$(PYTHON) -m araleap.plots --records build/records --doc doc
 
 clean:
 	rm -rf build

@@ -9,12 +9,13 @@
 .param clock_hz=8e6
 .param supply_ramp_s=40n
 
-* Newton and truncation tolerances are the SPICE defaults. Each deck also sets
-* xtrtol=7 in its control block, because XSPICE bridges otherwise cut trtol to
-* 1 for the whole circuit and double the run time. Trapezoidal integration
-* takes about 15 CPU-minutes for a 27 us deck, against 25 with gear, and the
-* two agreed on the stopband within 0.2 dB.
-.option method=trap reltol=1e-3 klu
+* Gear integration at the default reltol. Trapezoidal integration is about
+* 40 % faster, but at slow it stopped with "timestep too small" during the
+* supply ramp (passband, 10.8 ns) and at a phase edge (stopband, 9.19 us).
+* Each deck that co-simulates the sequencer RTL also sets xtrtol=7 in its
+* control block, because XSPICE bridges otherwise cut trtol to 1 for the whole
+* circuit and double the run time.
+.option method=gear reltol=1e-3 klu
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -43,12 +44,14 @@ renable enable_source en 1k
 * ------------------------------------------------------------------------------
 * Differential source, three tones, 1 kOhm per side
 * ------------------------------------------------------------------------------
+* The input common mode ramps with AVDD to VCM, as the preceding stage's would.
 vinp1 inp    inp_a 0 sin(0 {tone1_vpp/4} {tone1_hz})
 vinp2 inp_a  inp_b 0 sin(0 {tone2_vpp/4} {tone2_hz})
-vinp3 inp_b  0     dc {vdd/2} sin(0 {tone3_vpp/4} {tone3_hz})
+vinp3 inp_b  incm  0 sin(0 {tone3_vpp/4} {tone3_hz})
 vinn1 inn    inn_a 0 sin(0 {-tone1_vpp/4} {tone1_hz})
 vinn2 inn_a  inn_b 0 sin(0 {-tone2_vpp/4} {tone2_hz})
-vinn3 inn_b  0     dc {vdd/2} sin(0 {-tone3_vpp/4} {tone3_hz})
+vinn3 inn_b  incm  0 sin(0 {-tone3_vpp/4} {tone3_hz})
+vincm incm   0     pwl(0 0 {supply_ramp_s} {vdd/2})
 rinp inp pin_inp 1k
 rinn inn pin_inn 1k
 

@@ -7,13 +7,13 @@
 .param tone2_hz=1.2e6 tone2_vpp=0
 .param tone3_hz=7.7e6 tone3_vpp=0
 .param enable_s=100n
+.include ../build/sequencer_cells.sp
 .include harness.sp
 
 * EN falls mid-count, rises again, and falls once more while the filter runs.
 .param drop_s=1.2u again_s=4.0u off_s=7.5u
 
 .control
-set xtrtol=7
 save v(en) i(vavdd) i(vdvdd)
 tran 5n 10.5u 0 5n uic
 
@@ -22,7 +22,8 @@ tran 5n 10.5u 0 5n uic
 * ------------------------------------------------------------------------------
 * Averages run over whole clock periods, since each CLK edge still moves charge
 * through the input gate. Each case gives the sum of the two supplies'
-* magnitudes, so a current from AVDD into DVDD cannot cancel.
+* magnitudes, so a current from AVDD into DVDD cannot cancel. The sequencer is
+* simulated in its standard cells, so the DVDD part holds their leakage.
 meas tran count_early_avdd_a avg i(vavdd) from=3.0u to=3.5u
 meas tran count_early_dvdd_a avg i(vdvdd) from=3.0u to=3.5u
 meas tran count_late_avdd_a avg i(vavdd) from=3.5u to=4.0u

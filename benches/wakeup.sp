@@ -9,6 +9,7 @@
 * EN rises just after a CLK fall. The clock copy that the sequencer counts is
 * gated by EN, so it waits the longest for its first edge.
 .param enable_s=126n
+.include ../build/sequencer_cells.sp
 .include harness.sp
 
 * The common mode at release is read to a millivolt, which trapezoidal

@@ -7,6 +7,7 @@
 .param tone2_hz=1.2e6 tone2_vpp=0
 .param tone3_hz=7.7e6 tone3_vpp=0
 .param enable_s=100n
+.include ../build/sequencer_cells.sp
 .include harness.sp
 
 * The common mode at release is read to a millivolt, which trapezoidal

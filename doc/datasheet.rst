@@ -9,14 +9,22 @@ Araleap fifth-order SC channel filter
 1 Description
 =============
 
-Araleap is a fifth-order elliptic low-pass channel-select filter for the I path of a duty-cycled direct-conversion receiver. It is built as a leapfrog of five fully differential bilinear switched-capacitor integrators on SG13G2 thick-oxide devices, and it simulates a doubly terminated LC ladder with 10 % reflection. Capacitor ratios and the 8 MHz clock set the response, so no tuning is needed after enable.
+Araleap is a fifth-order elliptic low-pass channel-select filter for the I path of a duty-cycled direct-conversion receiver. It is built as a leapfrog of five fully differential bilinear switched-capacitor integrators on SG13G2 thick-oxide (sg13_hv) devices, and it simulates a doubly terminated LC ladder with 10 % reflection. Capacitor ratios and the 8 MHz clock set the response, so no tuning is needed after enable.
 
-The ladder prototype is prewarped for the 8 MHz clock. Its passband edge is 612 kHz with 0.044 dB ripple, and its stopband edge is 1.1 MHz with a 52 dB floor. Stages 1 and 5 are damped integrators that carry the source and load terminations (A. H. Nejadmalayeri, "CDMA Channel Selection Using Switched Capacitor Technique", MASc thesis, University of Waterloo, 2001, Sec. 2.5.4), and the bridging capacitors become unswitched couplings between stages k and k+2 (same thesis, Sec. 5.2).
+The ladder prototype is prewarped for the 8 MHz clock. Its passband edge is 612 kHz with 0.044 dB ripple, and its stopband edge is 1.1 MHz with a 52 dB floor. Stages 1 and 5 are damped integrators that carry the source and load terminations (A. H. Nejadmalayeri, "CDMA Channel Selection Using Switched Capacitor Technique", MASc thesis, University of Waterloo, 2001, Sec. 2.5.4), and the bridging capacitors become unswitched couplings between stages k and k+2 (same thesis, Sec. 5.2). Every capacitor is built from 50 fF cap_cmim units.
+
+Stage 1 samples the continuous input on its two plates half a clock period apart. Against the bilinear prototype this adds 0.045 dB at 300 kHz and 0.19 dB at 612 kHz, and it takes 0.76 dB from the attenuation at 1.2 MHz.
+
+.. figure:: block_diagram.png
+
+   Block diagram. The five integrators form the leapfrog, C2 and C4 are the bridging capacitors. Drawn by python/araleap/plots.py.
+
+A constant-gm bias with start-up feeds the five op-amps and a gated divider makes VCM, which is AVDD/2. The clock generator makes the two non-overlapping phases and their early copies from CLK. The wake-up sequencer is synthesised logic on DVDD, and level shifters carry its outputs and EN into the AVDD domain.
 
 2 Pins
 ======
 
-The pins of the top cell are listed below.
+The pins of the top cell are listed below, in the port order of the araleap subcircuit.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +40,7 @@ The pins of the top cell are listed below.
    * - DVDD
      - supply
      - 1.08 to 1.32 V
-     - sequencer supply
+     - sequencer and level-shifter supply
    * - AVSS
      - supply
      - 0 V
@@ -44,7 +52,7 @@ The pins of the top cell are listed below.
    * - OUTP, OUTN
      - output
      - VCM
-     - differential output, valid at the end of either phase; at most 1 pF load per side
+     - differential output, valid at the end of either phase
    * - CLK
      - input
      - AVDD CMOS, 8 MHz
@@ -58,74 +66,332 @@ The pins of the top cell are listed below.
      - DVDD CMOS
      - high once the integrators are released
 
-VCM is AVDD/2, made by a gated divider inside the cell.
+An xschem symbol of the cell is xschem/araleap.sym. It netlists to the call ``x1 AVDD DVDD AVSS INP INN OUTP OUTN CLK EN READY araleap``, and the testbench includes the subcircuit itself. xschem/araleap_example.sch places it with every pin labelled.
 
-3 Conditions of use
-===================
+3 Operating conditions
+======================
 
-EN must stay low until both supplies are in range. Without DVDD the level shifters rest in power-down, so AVDD alone draws only leakage.
-
-The outputs must see at most 1 pF per side. Stage 5 drives them directly, and its settling and differential phase margin are simulated with that load. Its common-mode phase margin is not read yet.
-
-The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband. Stage 1 samples its two input plates half a period apart, which attenuates a 7.7 MHz tone by about 21 dB at its 300 kHz alias (stopband bench) and a tone near 16 MHz hardly at all. The stage ahead of the filter must attenuate such tones by at least 36 dB.
-
-4 Wake-up
-=========
-
-When EN rises the bias and the VCM divider start at once and the clock generator runs from the next CLK edge. The sequencer synchronises EN in two flops, then holds PRE for 6 clock cycles and RST for 18. While PRE is high the common-mode feedback capacitors are precharged, the outputs are held at VCM and the op-amp output stages are off. While RST is high every integrating capacitor is shorted. RST and PRE are retimed in the AVDD domain, so the release lands on the start of a phase 1. READY rises one cycle later.
-
-5 Performance
-=============
-
-The table below gives the figures measured so far. Each names its bench and corner, and all come from the schematic with junction areas and estimated wire loads. No figure comes from an extracted layout or from the model yet.
+The filter is specified under the conditions below. The corners of verification are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, DVDD 1.08 V) and fast (ff, 3.6 V, 85 C, DVDD 1.32 V).
 
 .. list-table::
    :header-rows: 1
+
+   * - Condition
+     - Range
+     - Note
+   * - AVDD
+     - 3.0 to 3.6 V
+     -
+   * - DVDD
+     - 1.08 to 1.32 V
+     -
+   * - Temperature
+     - -40 to 85 C
+     -
+   * - CLK
+     - 8 MHz, 50 % duty, AVDD swing
+     - benches drive it through 50 Ohm with 1 ns edges
+   * - Input common mode
+     - VCM (AVDD/2)
+     - see the note below
+   * - Differential input
+     - up to 0.25 V from VCM on each pin
+     - benches drive each pin through 1 kOhm
+   * - Output load
+     - at most 1 pF per side
+     - stage 5 drives the pins directly
+   * - Anti-alias attenuation ahead of the filter
+     - at least 36 dB within 612 kHz of every multiple of 8 MHz
+     -
+   * - EN
+     - low until both supplies are in range
+     -
+
+Note that the whole-filter testbenches so far have driven the input pins about 0 V and not about VCM. Their sources carry VCM only as a DC value, which ngspice uses for an operating point and not in a transient started from zero. The input common mode of the table is therefore not yet covered by a run.
+
+The outputs change in phase 2 and are settled again at the end of phase 1. Stage 5's settling and differential phase margin are simulated with the 1 pF load. Its common-mode phase margin was read in later runs (Sec. 4).
+
+The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband. Stage 1 samples its two input plates half a period apart, which attenuates a 7.7 MHz tone by about 21 dB at its 300 kHz alias (stopband bench, -21.0 dB at typical in run A of Sec. 4) and a tone near 16 MHz hardly at all. The stage ahead of the filter must give the 36 dB itself.
+
+EN is asynchronous and may rise at any phase of CLK. It must stay low until AVDD and DVDD are both in range. Without DVDD the level shifters rest in power-down, so AVDD alone draws only leakage. EN may fall during the wake-up count, and the count then restarts from the next rise.
+
+4 Electrical characteristics
+============================
+
+The figures below come from the runs listed in this table. Every run simulated the whole filter or the named block at transistor level. None comes from the model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What was run
+     - View
+   * - A
+     - ``signoff run signoff/araleap.toml`` in the CI run of an earlier landing (2026-12-23)
+     - schematic with junction areas and estimated wire loads
+   * - B
+     - ``signoff sim`` of single benches while the design was changed after run A
+     - schematic
+   * - C
+     - ``signoff sim`` of single benches with the drawn integrator
+     - extracted integrator, other blocks schematic
+   * - D
+     - response sweep of Sec. 5, ``signoff sim`` of benches/response.sp at typical
+     - schematic
+   * - E
+     - wake-up record of Sec. 6, ``signoff sim`` of the wakeup bench at typical
+     - schematic
+
+The table gives every row of the specification with its limit and its figure at each corner. A blank cell means that the row does not name that corner, and "no figure" means that the row names it and no run has given a figure yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
 
    * - Parameter
      - Limit
      - Typical
      - Slow
      - Fast
+     - View and run
    * - Gain at 300 kHz, 100 mVpp
      - 0 +/- 0.5 dB
      - 0.019 dB
      - 0.024 dB
      - 0.014 dB
-   * - Attenuation at 1.2 MHz
+     - schematic, A
+   * - Attenuation at 1.2 MHz below passband, extracted integrator
      - at least 36 dB
+     - no figure
+     - no figure
+     - 57.0 dB
+     - extracted, C
+   * - Same, schematic
+     -
      - 56.5 dB
      - 56.3 dB
      - 56.8 dB
+     - schematic, A
+   * - Passband ripple, 20 to 580 kHz, capacitor mismatch
+     - at most 0.5 dB, slow
+     -
+     - no figure
+     -
+     - model, not built
+   * - Integrator settling error, 400 mVpp step, -40 C and 85 C
+     - at most 0.1 %, slow
+     -
+     - 0.112 %, 0.117 % (not met)
+     -
+     - extracted, C
+   * - Same, schematic
+     -
+     -
+     - 0.014 %, 0.008 %
+     -
+     - schematic, A
    * - Release after EN
      - at most 3 us
      - 2.40 us
      - 2.40 us
      - 2.40 us
+     - schematic, A
    * - Output common mode at release
      - at most 10 mV
      - 1.4 mV
      - 9.5 mV
      - 1.2 mV
+     - schematic, A
+   * - Bias current at release
+     - at most 1 %
+     - 0.0004 %
+     - 0.0001 %
+     - 0.0001 %
+     - schematic, A
    * - Active power
-     - at most 18 mW at typical
+     - at most 18 mW, typical
      - 14.5 mW
-     - 9.9 mW
-     - 21.4 mW
-   * - Power-down current
-     - at most 2 uA at fast
+     - (9.9 mW)
+     - (21.4 mW)
+     - schematic, A
+   * - Power-down supply current
+     - at most 2 uA, fast
      -
      -
      - 0.034 uA
-   * - Integrator settling error
-     - at most 0.1 % at slow
-     -
-     - 0.014 % (-40 C), 0.008 % (85 C)
-     -
-   * - Differential phase margin, worst case
+     - schematic, A
+   * - Differential phase margin, worse of -40 C and 85 C
      - at least 45 deg
      - 69.3 deg
      - 72.2 deg
      - 66.2 deg
+     - schematic, A
+   * - Common-mode phase margin
+     - at least 45 deg
+     - 69.8 deg
+     - no figure
+     - 63.0 deg (85 C)
+     - schematic, B (typical); extracted, C (fast)
+   * - Bias start-up to 1 %
+     - at most 2 us
+     - 0.13 us
+     - 0.13 us
+     - 0.12 us
+     - schematic, A
+   * - Model against transistors, gain at 300 kHz
+     - at most 0.3 dB
+     - no figure
+     - no figure
+     - no figure
+     - model, not built
+   * - Sequencer bench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - RTL, A
+   * - Sequencer flow slack at slow and fast, violations
+     - at least 0 ns, 0
+     - 0.42 ns, 0.14 ns, 0
+     -
+     -
+     - routed netlist, A
+   * - In-band output noise (stretch, estimate from .noise)
+     - at most 300 uVrms
+     - 187 uVrms
+     - 155 uVrms
+     - 218 uVrms
+     - schematic, A
+   * - THD, 400 mVpp at 100 kHz (stretch)
+     - at most -50 dB, typical
+     - -96.4 dB
+     -
+     -
+     - schematic, A
 
-The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C). The figures come from the sign-off run of one CI run on 2026-12-23. The common-mode phase margin and the passband ripple are not measured yet.
+Figures in parentheses lie at corners that the row does not hold. The settling row is not met on the extracted integrator, so the whole filter still simulates the schematic integrator, and the attenuation row has an extracted figure at the fast corner only.
+
+The benches have changed since run A (wake-up read at the end of phase 2 with gear integration, power-down read after EN falls from operation, the sequencer as the kit's standard cells in the wake-up and power-down decks). Runs of type B on the changed benches gave the figures below. They stand beside the table until a sign-off run of this version replaces it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Figure
+     - Corner and run
+   * - Output common mode at release
+     - 5.37 mV, 1.71 mV
+     - slow, fast, B
+   * - Output common mode at release, extracted integrator
+     - 5.06 mV
+     - typical, C
+   * - Output common mode at release, 10 mismatch samples
+     - 2.91 to 7.58 mV
+     - slow, B
+   * - Release after EN, EN over one clock period
+     - 2.39 to 2.50 us
+     - slow, B
+   * - Power-down supply current, sequencer cells excluded
+     - 0.133 uA
+     - fast, B
+   * - Differential phase margin
+     - 70.6 deg
+     - typical, B
+
+5 Frequency response
+====================
+
+The response was read on transistors at the typical corner from 12 tones between 100 kHz and 3 MHz, three tones in each of four whole-filter transients (run D). Each tone is a whole multiple of 100 kHz, and no harmonic up to the fifth or intermodulation product up to the third order of a set lands on another of its tones after folding at 8 MHz. Tones below 750 kHz are 100 mVpp and the others 400 mVpp. Each gain is the tone at the output over the same tone at the source, both sampled 2 ns before each CLK fall over the last 10 us of a 27.1 us run.
+
+.. figure:: response.png
+
+   Response from 20 kHz to 4 MHz. Points: transistors at typical, run D on the schematic. Line: the synthesis response of the quantised design with stage 1's input sampling, standing in for the model, which is not built yet.
+
+.. figure:: passband.png
+
+   Passband from 20 to 700 kHz, same sources as the figure above.
+
+The table below gives each tone of run D beside the synthesis response.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - Transistors, typical
+     - Synthesis
+     - Difference
+   * - 100 kHz
+     - -0.027 dB
+     - -0.015 dB
+     - -0.012 dB
+   * - 200 kHz
+     - -0.033 dB
+     - -0.023 dB
+     - -0.010 dB
+   * - 300 kHz
+     - 0.019 dB
+     - 0.023 dB
+     - -0.005 dB
+   * - 400 kHz
+     - 0.086 dB
+     - 0.080 dB
+     - +0.006 dB
+   * - 500 kHz
+     - 0.102 dB
+     - 0.084 dB
+     - +0.017 dB
+   * - 600 kHz
+     - 0.205 dB
+     - 0.174 dB
+     - +0.032 dB
+   * - 700 kHz
+     - -2.588 dB
+     - -2.886 dB
+     - +0.298 dB
+   * - 800 kHz
+     - -12.551 dB
+     - -13.073 dB
+     - +0.522 dB
+   * - 1 MHz
+     - -33.981 dB
+     - -34.995 dB
+     - +1.014 dB
+   * - 1.2 MHz
+     - -56.869 dB
+     - -54.324 dB
+     - -2.544 dB
+   * - 2 MHz
+     - -51.170 dB
+     - -51.890 dB
+     - +0.720 dB
+   * - 3 MHz
+     - -46.579 dB
+     - -47.627 dB
+     - +1.048 dB
+
+Up to 600 kHz the transistors follow the synthesis within 0.04 dB, and the five tones from 100 to 500 kHz span 0.135 dB. Above the band edge the transistor response lies slightly higher in frequency. The 1.2 MHz tone sits close to the first transmission zero (1.14 MHz in the synthesis), so a small shift of the zero moves its figure by several dB. It lies 56.9 dB below the 300 kHz gain.
+
+Run D ran benches/response.sp with ``--at tone_set=1,2,3,4`` on the schematic, with gear integration at reltol 1e-3 and supplies ramped in 100 ns. Its netlist predates the estimated wire loads of the shifted enable lines. Each transient took 1383 to 1426 CPU-seconds. A copy of the first tone set with reltol halved to 5e-4 moved its three gains by 0.0001 dB (100 kHz), 0.0001 dB (600 kHz) and 0.002 dB (1 MHz), and took 1822 CPU-seconds. Like every whole-filter bench so far, it drove the input pins about 0 V (Sec. 3).
+
+6 Wake-up
+=========
+
+When EN rises the bias and the VCM divider start at once and the clock generator runs from the next CLK edge. The sequencer synchronises EN in two flops, then holds PRE for 6 clock cycles and RST for 18. While PRE is high the common-mode feedback capacitors are precharged, the outputs are held at VCM and the op-amp output stages are off. While RST is high every integrating capacitor is shorted. RST and PRE are retimed in the AVDD domain, so the release lands on the start of a phase 1. READY follows the release by half a clock period.
+
+.. figure:: wakeup.png
+
+   Wake-up at typical, run E. Top: output common mode. Middle: its distance from the settled value at the end of each phase 2, with the 10 mV band of the specification shaded and values beyond 40 mV cut off. Bottom: EN, the retimed RST inside the cell, and READY.
+
+Run E is one ``signoff sim signoff/araleap.toml wakeup --corner tt`` on the schematic, with the sequencer as the kit's standard cells and EN rising just after a CLK fall (126 ns). It released the integrators 2.503 us after EN and raised READY at 2.562 us. The output common mode at release was 3.40 mV from its settled value (worst stage 3), and the bias current 5e-6 % from its own.
+
+7 Power-down
+============
+
+While EN is low every current source is off, the VCM divider is open, the clock is gated at the input of the clock generator and READY is low. The outputs and the integrator nodes float. The supply current at the fast corner and 85 C is 0.034 uA (run A). The bench of run B holds EN high in operation and then drops it with the clock running, and reads 0.133 uA without the sequencer's cells.
+
+8 Noise and distortion
+======================
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The in-band output noise is therefore an estimate. Each phase's network is analysed with .noise, and the two are combined as a sampled estimate. The estimate is 187 uVrms at typical, 155 uVrms at slow and 218 uVrms at fast (run A), against the stretch limit of 300 uVrms.
+
+The total harmonic distortion of a 400 mVpp tone at 100 kHz is -96.4 dB at typical (run A). Its harmonics lie near -100 dBc, where the simulator's own error is of the same size, and halving reltol moved the figure by 1.5 dB.

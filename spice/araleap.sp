@@ -7,9 +7,9 @@
 
 * The cells integrator, bias, clockgen and levelshift come from the sign-off
 * netlist, as schematic or as extracted layout. Including integrator.sp here
-* would define its op-amp, CMFB and switches a second time.
+* would define its op-amp, CMFB and switches a second time. Each deck includes
+* the sequencer view that it needs before this file.
 .include capacitors.sp
-.include sequencer.sp
 
 .subckt araleap avdd dvdd avss inp inn outp outn clk en ready
 
@@ -142,4 +142,14 @@ cwp2 p2 avss 200f
 cwp2b p2b avss 200f
 cwp1e p1e avss 150f
 cwp2e p2e avss 150f
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads of the enable, reset and precharge lines
+* ------------------------------------------------------------------------------
+* en_a and enb_a run past every integrator like the phase lines. Without a
+* load, the EN shifter's latch flip during the supply ramp stopped a gear run.
+cwen  en_a   avss 200f
+cwenb enb_a  avss 200f
+cwrst rst_in avss 20f
+cwpre pre_in avss 20f
 .ends araleap

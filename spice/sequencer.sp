@@ -1,9 +1,11 @@
 * ------------------------------------------------------------------------------
 * sequencer.sp : sequencer RTL co-simulated in Icarus through d_cosim
 * ------------------------------------------------------------------------------
-* Stands in for the sequencer's standard cells on DVDD until the flow's netlist
-* is simulated. The bridges switch at DVDD/2, since a band between two
-* thresholds reads as unknown and a clock edge through it counts twice.
+* Stands in for the sequencer's standard cells in the long decks (passband,
+* stopband, thd), whose figures are read long after the wake-up. The wake-up
+* and power-down decks simulate the cells themselves. The bridges switch at
+* DVDD/2, since a band between two thresholds reads as unknown and a clock edge
+* through it counts twice.
 
 .subckt sequencer clk en pre rst ready dvdd avss
 .model sequencer_in  adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p)

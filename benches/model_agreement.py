@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_agreement.py : model against transistors at 300 kHz
+# ------------------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
+
+from araleap import leapfrog, measure, model  # noqa: E402
+
+TONE_HZ = 300e3
+EDGE_HZ = 580e3
+
+# record of 80 clock periods after 8 time constants of the slowest pole, as the passband bench
+RECORD_S = (17.1e-6, 27.1e-6)
+
+
+def transistor_gain_db(folder, vdd):
+    try:
+        waves = measure.read_waveforms(folder / "samples.txt")
+        output, source, rate = measure.record(waves, *RECORD_S, threshold=vdd / 2)
+        return measure.gain_db(output, source, rate, TONE_HZ)
+    except measure.MeasureError as error:
+        raise model.ModelError(f"transistor run: {error}") from None
+
+
+def main():
+    try:
+        header = model.environment_file("SIGNOFF_HEADER")
+        netlist = model.environment_file("SIGNOFF_NETLIST")
+        folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or "")
+        if not folder.is_dir():
+            raise model.ModelError("SIGNOFF_DIR is not a folder")
+        if "SIGNOFF_VDD" not in os.environ:
+            raise model.ModelError("SIGNOFF_VDD is not set")
+        network = leapfrog.design()
+        parameters, blocks = model.block_parameters(network, header, netlist, folder)
+        gains = model.db(model.tone_gains(network, parameters, [TONE_HZ, EDGE_HZ], folder / "model"))
+
+        model.run_deck(model.ROOT / "benches" / "model_agreement.sp", folder, header, netlist, minutes=90)
+        transistors = transistor_gain_db(folder, float(os.environ["SIGNOFF_VDD"]))
+        error = model.error_db(gains[0], transistors)
+    except model.ModelError as error:
+        print(f"model_agreement: {error}", file=sys.stderr)
+        return 1
+
+    print(f"opamp_gain_db = {blocks['opamp_gain_db']:.4f}")
+    print(f"settling_error_pct = {blocks['settling_error_pct']:.6f}")
+    print(f"model_gain_db = {gains[0]:.5f}")
+    print(f"model_gain_580k_db = {gains[1]:.5f}")
+    print(f"transistor_gain_db = {transistors:.5f}")
+    print(f"error_db = {error:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

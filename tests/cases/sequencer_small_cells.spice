@@ -1,0 +1,14 @@
+* Pin order of the cells used by sequencer_small.v, bodies left out
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_buf_1 X A VDD VSS
+.ends
+.subckt sg13g2_nand2_1 Y A B VDD VSS
+.ends
+.subckt sg13g2_tiehi L_HI VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
+.subckt sg13g2_dfrbp_1 Q Q_N CLK D
++ RESET_B VDD VSS
+.ends
