@@ -7,6 +7,7 @@
 
 .param dvdd=1.2
 .param clock_hz=8e6
+.param clock_ohm=50
 .param supply_ramp_s=40n
 
 * Gear integration at the default reltol. Trapezoidal integration is about
@@ -27,12 +28,12 @@ vdvdd dvdd 0 pwl(0 0 {supply_ramp_s} {dvdd})
 vavss avss 0 0
 
 * ------------------------------------------------------------------------------
-* Clock through 50 Ohm, enable through 1 kOhm
+* Clock through clock_ohm, enable through 1 kOhm
 * ------------------------------------------------------------------------------
 * Phase 2 runs while CLK is high. The first CLK fall is at 125 ns, so samples
 * at the end of phase 2 fall on whole clock periods.
 vclock clock_source 0 pulse(0 {vdd} {0.5/clock_hz - 0.5n} 1n 1n {0.5/clock_hz - 1n} {1/clock_hz})
-rclock clock_source clk 50
+rclock clock_source clk {clock_ohm}
 * EN rises at enable_s. A deck that sets drop_s, again_s and off_s after
 * including this file also drops EN, raises it again and drops it once more.
 .param drop_s=1 again_s=2 off_s=3

@@ -15,6 +15,11 @@
 * The common mode at release is read to a millivolt, which trapezoidal
 * integration at reltol 1e-3 does not hold between periods.
 .option method=gear reltol=1e-4
+
+* The clock arrives through 200 Ohm, as from an on-chip buffer. Through the
+* harness's 50 Ohm, the slow runs with the sequencer's cells stopped with
+* "timestep too small" at CLK edges (5.19 us, and 3.94 us after EN toggled).
+.param clock_ohm=200
 .csparam stop_s=6.5u
 
 .control

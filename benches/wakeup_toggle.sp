@@ -14,6 +14,11 @@
 * integration at reltol 1e-3 does not hold between periods.
 .option method=gear reltol=1e-4
 
+* The clock arrives through 200 Ohm, as from an on-chip buffer. Through the
+* harness's 50 Ohm, the slow runs with the sequencer's cells stopped with
+* "timestep too small" at CLK edges (5.19 us, and 3.94 us after EN toggled).
+.param clock_ohm=200
+
 * EN drops after ten counted cycles and rises again just after a CLK fall. The
 * figures are judged from the last rise.
 .param drop_s=1.6u again_s=1.876u

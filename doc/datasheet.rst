@@ -118,7 +118,7 @@ EN is asynchronous and may rise at any phase of CLK. It must stay low until AVDD
 4 Electrical characteristics
 ============================
 
-The figures below come from the runs listed in this table. Every run simulated the whole filter or the named block at transistor level. None comes from the model, which is not built yet.
+The figures below come from the runs listed in this table. Every run simulated the whole filter or the named block at transistor level, except the model rows, which run the real-number model with parameters from block benches of the same corner and sample.
 
 .. list-table::
    :header-rows: 1
@@ -127,10 +127,10 @@ The figures below come from the runs listed in this table. Every run simulated t
      - What was run
      - View
    * - A
-     - ``signoff run signoff/araleap.toml`` in the CI run of an earlier landing (2026-12-23)
-     - schematic with junction areas and estimated wire loads
+     - ``.ci/run`` on a clean clone of this design (2026-12-23), both sign-off configurations
+     - schematic with junction areas and estimated wire loads; model rows on the model
    * - B
-     - ``signoff sim`` of single benches while the design was changed after run A
+     - ``signoff sim`` of single benches while the design was changed
      - schematic
    * - C
      - ``signoff sim`` of single benches with the drawn integrator
@@ -142,7 +142,7 @@ The figures below come from the runs listed in this table. Every run simulated t
      - wake-up record of Sec. 6, ``signoff sim`` of the wakeup bench at typical
      - schematic
 
-The table gives every row of the specification with its limit and its figure at each corner. A blank cell means that the row does not name that corner, and "no figure" means that the row names it and no run has given a figure yet.
+The table gives every row of the specification with its limit and its figure at each corner. A blank cell means that the row does not name that corner.
 
 .. list-table::
    :header-rows: 1
@@ -157,33 +157,33 @@ The table gives every row of the specification with its limit and its figure at 
    * - Gain at 300 kHz, 100 mVpp
      - 0 +/- 0.5 dB
      - 0.019 dB
-     - 0.024 dB
-     - 0.014 dB
+     - 0.025 dB
+     - 0.016 dB
      - schematic, A
    * - Attenuation at 1.2 MHz below passband, extracted integrator
      - at least 36 dB
-     - no figure
-     - no figure
+     - not run
+     - 56.32 dB
      - 57.0 dB
-     - extracted, C
+     - extracted, C, input common mode at 0 V
    * - Same, schematic
      -
-     - 56.5 dB
-     - 56.3 dB
-     - 56.8 dB
+     - 56.81 dB
+     - 56.51 dB
+     - 57.10 dB
      - schematic, A
    * - Passband ripple, 20 to 580 kHz, capacitor mismatch
      - at most 0.5 dB, slow
      -
-     - no figure
+     - 0.201 to 0.217 dB over 20 samples
      -
-     - model, not built
+     - model, A
    * - Integrator settling error, 400 mVpp step, -40 C and 85 C
      - at most 0.1 %, slow
      -
      - 0.112 %, 0.117 % (not met)
      -
-     - extracted, C
+     - extracted, A
    * - Same, schematic
      -
      -
@@ -192,58 +192,58 @@ The table gives every row of the specification with its limit and its figure at 
      - schematic, A
    * - Release after EN
      - at most 3 us
-     - 2.40 us
-     - 2.40 us
-     - 2.40 us
-     - schematic, A
+     - 2.503 us
+     - 2.503 us
+     - 2.502 us
+     - schematic, A (slow: B)
    * - Output common mode at release
      - at most 10 mV
-     - 1.4 mV
-     - 9.5 mV
-     - 1.2 mV
-     - schematic, A
+     - 3.38 mV
+     - 5.10 mV
+     - 1.54 mV
+     - schematic, A (slow: B)
    * - Bias current at release
      - at most 1 %
-     - 0.0004 %
-     - 0.0001 %
-     - 0.0001 %
-     - schematic, A
+     - 4e-6 %
+     - 7e-6 %
+     - 1e-6 %
+     - schematic, A (slow: B)
    * - Active power
      - at most 18 mW, typical
-     - 14.5 mW
-     - (9.9 mW)
-     - (21.4 mW)
+     - 14.50 mW
+     - (9.85 mW)
+     - (21.39 mW)
      - schematic, A
-   * - Power-down supply current
+   * - Power-down supply current, sequencer cells included
      - at most 2 uA, fast
      -
      -
-     - 0.034 uA
+     - 0.381 uA
      - schematic, A
-   * - Differential phase margin, worse of -40 C and 85 C
+   * - Differential phase margin, -40 C and 85 C
      - at least 45 deg
-     - 69.3 deg
-     - 72.2 deg
-     - 66.2 deg
+     - 71.6, 69.8 deg
+     - 73.7, 72.7 deg
+     - 69.2, 66.8 deg
      - schematic, A
-   * - Common-mode phase margin
+   * - Common-mode phase margin, -40 C and 85 C
      - at least 45 deg
-     - 69.8 deg
-     - no figure
-     - 63.0 deg (85 C)
-     - schematic, B (typical); extracted, C (fast)
+     - 70.5, 69.4 deg
+     - 72.8, 71.8 deg
+     - 67.9, 66.6 deg
+     - schematic, A
    * - Bias start-up to 1 %
      - at most 2 us
-     - 0.13 us
-     - 0.13 us
-     - 0.12 us
+     - 0.125 us
+     - 0.134 us
+     - 0.118 us
      - schematic, A
    * - Model against transistors, gain at 300 kHz
      - at most 0.3 dB
-     - no figure
-     - no figure
-     - no figure
-     - model, not built
+     - 0.009 dB
+     - 0.015 dB
+     - 0.006 dB
+     - model and schematic, A
    * - Sequencer bench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
@@ -258,45 +258,18 @@ The table gives every row of the specification with its limit and its figure at 
      - routed netlist, A
    * - In-band output noise (stretch, estimate from .noise)
      - at most 300 uVrms
-     - 187 uVrms
+     - 186 uVrms
      - 155 uVrms
-     - 218 uVrms
+     - 217 uVrms
      - schematic, A
    * - THD, 400 mVpp at 100 kHz (stretch)
      - at most -50 dB, typical
-     - -96.4 dB
+     - -98.4 dB
      -
      -
      - schematic, A
 
-Figures in parentheses lie at corners that the row does not hold. The settling row is not met on the extracted integrator, so the whole filter still simulates the schematic integrator, and the attenuation row has an extracted figure at the fast corner only.
-
-The benches have changed since run A (wake-up read at the end of phase 2 with gear integration, power-down read after EN falls from operation, the sequencer as the kit's standard cells in the wake-up and power-down decks). Runs of type B on the changed benches gave the figures below. They stand beside the table until a sign-off run of this version replaces it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Figure
-     - Corner and run
-   * - Output common mode at release
-     - 5.37 mV, 1.71 mV
-     - slow, fast, B
-   * - Output common mode at release, extracted integrator
-     - 5.06 mV
-     - typical, C
-   * - Output common mode at release, 10 mismatch samples
-     - 2.91 to 7.58 mV
-     - slow, B
-   * - Release after EN, EN over one clock period
-     - 2.39 to 2.50 us
-     - slow, B
-   * - Power-down supply current, sequencer cells excluded
-     - 0.133 uA
-     - fast, B
-   * - Differential phase margin
-     - 70.6 deg
-     - typical, B
+Figures in parentheses lie at corners that the row does not hold. In run A the wake-up deck stopped at slow with "timestep too small" at a CLK edge (5.19 us). The wake-up decks now take the clock through 200 Ohm, and the slow figures above come from one run of that deck (B). The settling row is not met on the extracted integrator, so the whole filter still simulates the schematic integrator, and the attenuation row has extracted figures from single runs (C) made before the bench's input common mode was corrected.
 
 5 Frequency response
 ====================
@@ -305,7 +278,7 @@ The response was read on transistors at the typical corner from 12 tones between
 
 .. figure:: response.png
 
-   Response from 20 kHz to 4 MHz. Points: transistors at typical, run D on the schematic. Line: the synthesis response of the quantised design with stage 1's input sampling, standing in for the model, which is not built yet.
+   Response from 20 kHz to 4 MHz. Points: transistors at typical, run D on the schematic. Line: the synthesis response of the quantised design with stage 1's input sampling, standing in for the model, whose sweep (make model-sweep) was not run for this figure.
 
 .. figure:: passband.png
 
@@ -387,11 +360,11 @@ Run E is one ``signoff sim signoff/araleap.toml wakeup --corner tt`` on the sche
 7 Power-down
 ============
 
-While EN is low every current source is off, the VCM divider is open, the clock is gated at the input of the clock generator and READY is low. The outputs and the integrator nodes float. The supply current at the fast corner and 85 C is 0.034 uA (run A). The bench of run B holds EN high in operation and then drops it with the clock running, and reads 0.133 uA without the sequencer's cells.
+While EN is low every current source is off, the VCM divider is open, the clock is gated at the input of the clock generator and READY is low. The outputs and the integrator nodes float. The bench holds EN high in operation, drops it mid-count and again after filtering, and reads each supply's current after the floating nodes have settled. The supply current at the fast corner and 85 C is 0.381 uA (run A), with the sequencer's standard cells at transistor level, which draw about 0.37 uA of it.
 
 8 Noise and distortion
 ======================
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The in-band output noise is therefore an estimate. Each phase's network is analysed with .noise, and the two are combined as a sampled estimate. The estimate is 187 uVrms at typical, 155 uVrms at slow and 218 uVrms at fast (run A), against the stretch limit of 300 uVrms.
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The in-band output noise is therefore an estimate. Each phase's network is analysed with .noise, and the two are combined as a sampled estimate. The estimate is 186 uVrms at typical, 155 uVrms at slow and 217 uVrms at fast (run A), against the stretch limit of 300 uVrms.
 
-The total harmonic distortion of a 400 mVpp tone at 100 kHz is -96.4 dB at typical (run A). Its harmonics lie near -100 dBc, where the simulator's own error is of the same size, and halving reltol moved the figure by 1.5 dB.
+The total harmonic distortion of a 400 mVpp tone at 100 kHz is -98.4 dB at typical (run A). Its harmonics lie near -100 dBc, where the simulator's own error is of the same size, and halving reltol moved the figure by 1.5 dB.

@@ -17,51 +17,38 @@ The filter simulates a doubly terminated LC ladder with 10 % reflection (0.044 d
 
 ## 1 Results
 
-The table below holds the figures of the specification's rows. Each names its bench and corner.
+The table below holds the figures of the specification's rows from a sign-off run of this design on a clean clone (`.ci/run`, 2026-12-23), on the schematic with junction areas and estimated wire loads unless a row says otherwise. In that run the wake-up and wake-up-after-toggle decks stopped at slow with "timestep too small" at CLK edges, so their slow figures come from the single run named in the row, after the wake-up decks got a 200 Ohm clock source (doc/notes/trapezoidal_stop_at_slow.rst). The CI of the submission repeats the whole run.
 
-| row | limit | typical | slow | fast | bench |
+| row | limit | typical | slow | fast | bench, view |
 |---|---|---|---|---|---|
-| gain at 300 kHz, 100 mVpp | 0 +/- 0.5 dB | 0.019 dB | 0.024 dB | 0.014 dB | passband |
-| attenuation at 1.2 MHz below 200 kHz | at least 36 dB | 56.5 dB | 56.3 dB | 56.8 dB | stopband |
-| 7.7 MHz blocker at its 300 kHz alias | recorded | -21.0 dB | -20.6 dB | -21.4 dB | stopband |
-| release after EN | at most 3 us | 2.40 us | 2.40 us | 2.40 us | wakeup |
-| output common mode at release | at most 10 mV | 1.4 mV | 9.5 mV | 1.2 mV | wakeup |
-| bias current at release | at most 1 % | 0.0004 % | 0.0001 % | 0.0001 % | wakeup |
-| active power | at most 18 mW, typical | 14.5 mW | 9.9 mW | 21.4 mW | passband |
-| power-down current | at most 2 uA, fast | | | 0.034 uA | powerdown |
-| settling error, stage 1 and stage 5 | at most 0.1 %, slow | | 0.014 % (-40 C), 0.008 % (85 C) | | settling |
-| differential phase margin | at least 45 deg | 71.0 deg (-40 C), 69.3 deg (85 C) | 73.2 deg, 72.2 deg | 68.6 deg, 66.2 deg | stability |
-| common-mode phase margin | at least 45 deg | not read | not read | not read | stability |
-| bias start-up to 1 % | at most 2 us | 0.13 us | 0.13 us | 0.12 us | startup |
-| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -96.4 dB | | | thd |
-| in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 187 uVrms | 155 uVrms | 218 uVrms | noise |
+| gain at 300 kHz, 100 mVpp | 0 +/- 0.5 dB | 0.019 dB | 0.025 dB | 0.016 dB | passband, schematic |
+| attenuation at 1.2 MHz below 200 kHz | at least 36 dB | 56.81 dB | 56.51 dB | 57.10 dB | stopband, schematic |
+| same, extracted integrator | at least 36 dB | not run | 56.32 dB | 57.0 dB | stopband, one `signoff sim` each, input common mode at 0 V |
+| 7.7 MHz blocker at its 300 kHz alias | recorded | -20.95 dB | -20.48 dB | -21.43 dB | stopband, schematic |
+| passband ripple, 20 to 580 kHz, capacitor mismatch | at most 0.5 dB, slow | | 0.201 to 0.217 dB (20 samples) | | model_ripple, model |
+| model against transistors at 300 kHz | at most 0.3 dB | 0.009 dB | 0.015 dB | 0.006 dB | model_agreement, model and schematic |
+| release after EN | at most 3 us | 2.503 us | 2.503 us (single run) | 2.502 us | wakeup, schematic, sequencer in cells |
+| output common mode at release | at most 10 mV | 3.38 mV | 5.10 mV (single run) | 1.54 mV | wakeup |
+| bias current at release | at most 1 % | 4e-6 % | 7e-6 % (single run) | 1e-6 % | wakeup |
+| active power | at most 18 mW, typical | 14.50 mW | (9.85 mW) | (21.39 mW) | passband |
+| power-down current, sequencer cells included | at most 2 uA, fast | | | 0.381 uA | powerdown |
+| settling error, stage 1 and stage 5, -40 C and 85 C | at most 0.1 %, slow | | 0.0141 %, 0.0084 % | | settling, schematic |
+| same, extracted integrator | at most 0.1 %, slow | | 0.112 %, 0.117 % (not met) | | settling in signoff/integrator.toml |
+| differential phase margin, -40 C and 85 C | at least 45 deg | 71.6, 69.8 deg | 73.7, 72.7 deg | 69.2, 66.8 deg | stability |
+| common-mode phase margin, -40 C and 85 C | at least 45 deg | 70.5, 69.4 deg | 72.8, 71.8 deg | 67.9, 66.6 deg | stability |
+| bias start-up to 1 % | at most 2 us | 0.125 us | 0.134 us | 0.118 us | startup |
+| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -98.4 dB | | | thd |
+| in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 186 uVrms | 155 uVrms | 217 uVrms | noise |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow |
 
-The figures above come from the `signoff run signoff/araleap.toml` of the CI run of an earlier landing (2026-12-23), on the schematic with junction areas and estimated wire loads. Since then the benches have changed (wake-up read at the end of phase 2 with gear integration, power-down read after EN falls from operation, common-mode margin read, level-shifter and clock-generator rows added), and the sign-off run of this version has not been recorded here yet. The runs below were made with `signoff sim` while the design was changed, each on the schematic unless it says extracted:
+Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.3 ns wide, non-overlap gap 2.42 to 3.16 ns (2.40 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples. The wake-up after EN dropped mid-count gave 2.50 us and 5.09 mV at slow in a run before the input common mode was corrected (doc/notes/sequencer_cells.rst).
 
-| row | figure | run |
-|---|---|---|
-| gain at 300 kHz | 0.0192 dB | passband, typical |
-| active power | 14.5 mW | passband, typical |
-| attenuation at 1.2 MHz | 56.9 dB (typical), 57.0 dB (fast, extracted integrator) | stopband |
-| release after EN | 2.39 to 2.50 us over EN phase | make wakeup-sweep, slow |
-| output common mode at release | 5.37 mV (slow), 1.71 mV (fast), 5.06 mV (typical, extracted) | wakeup |
-| same, under mismatch | 2.91 to 7.58 mV over 10 samples | make wakeup-mismatch, slow |
-| EN dropped mid-count | release 2.50 us, 5.38 mV | wakeup_toggle, slow |
-| power-down current | 0.133 uA, sequencer cells excluded | powerdown, fast |
-| settling error | 0.014 % (-40 C), 0.008 % (85 C) on the schematic; 0.112 %, 0.117 % extracted | settling, slow |
-| differential and common-mode margin | 70.6 and 69.8 deg (typical); 63.0 deg common mode at fast, 85 C, extracted | stability |
-| THD (stretch) | -96.9 dB | thd, typical |
-| noise (stretch, estimate) | 186.2 uVrms | noise, typical |
-
-The integrator is drawn (layout/integrator.py) and judged in signoff/integrator.toml: DRC and LVS pass, and its extracted settling misses the row, so the whole filter still simulates the schematic integrator. The reltol halving of each whole-filter figure is in doc/notes/tolerance_of_whole_filter_figures.rst.
-
-The rows not yet met and the parts not yet built are listed in signoff/pending, which CI prints.
+The integrator is drawn (layout/integrator.py) and judged in signoff/integrator.toml: DRC and LVS pass, and its extracted settling misses the row, so the whole filter still simulates the schematic integrator. The reltol halving of each whole-filter figure is in doc/notes/tolerance_of_whole_filter_figures.rst. The rows not yet met and the parts not yet built are listed in signoff/pending, which CI prints.
 
 ### 1.1 Records outside CI
 
-The benches below were also run at corners that their rows do not name, each once with `signoff sim` on the schematic. They ran before the VCM divider reached its present 4 kOhm per side, with 8 kOhm (thd, settling at fast) or 27 kOhm per side (settling at typical).
+The benches below were run at corners that their rows do not name, each once with `signoff sim` on the schematic. They ran before the VCM divider reached its present 4 kOhm per side, with 8 kOhm (thd, settling at fast) or 27 kOhm per side (settling at typical).
 
 | bench | corner | figure |
 |---|---|---|
@@ -70,6 +57,7 @@ The benches below were also run at corners that their rows do not name, each onc
 | settling | typical, 27 C | 0.0084 % |
 | settling | fast, -40 C and 85 C | 0.0054 %, 0.0029 % |
 
+The EN-phase sweep at slow (`make wakeup-sweep`) gave release 2.39 to 2.50 us, and the wake-up under 10 mismatch samples at slow (`make wakeup-mismatch`) gave 2.91 to 7.58 mV, both with the sequencer's RTL and the input common mode at 0 V. The response sweep of the datasheet (`make response-sweep`) is recorded there.
 
 ## 2 Commands
 
@@ -77,31 +65,52 @@ Simulate the whole filter at the typical corner (300 kHz tone, gain and power):
 
     make simulate
 
-Run the tests (synthesis, measurement scripts and sequencer bench):
+Run the tests (synthesis, model, measurement scripts, sequencer netlist and bench, plots):
 
     make test
 
 Both need the tools listed below on PATH. `.ci/run` installs the Python packages into a fresh environment, builds everything from source, runs `make test`, then runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
+
+The records outside CI are make targets: `crossings`, `wakeup-sweep`, `wakeup-mismatch`, `response-sweep`, `wakeup-record`, `model-sweep` and `plots` (which makes the datasheet's curves from build/records/).
 
 ## 3 Tools
 
 | tool | use |
 |---|---|
 | ngspice 45 with the SG13G2 models under $PDK_ROOT | every bench |
-| Icarus Verilog | the sequencer, alone and co-simulated in the whole-filter decks |
-| OpenROAD-flow-scripts in $FLOW_HOME | the sequencer's flow |
-| Python 3 with numpy, scipy and pytest (python/requirements.txt) | synthesis, measurements, tests |
+| Icarus Verilog | the sequencer bench, the RTL co-simulated in the long decks, and the real-number model |
+| OpenROAD-flow-scripts in $FLOW_HOME, with Yosys | the sequencer's synthesis (standard-cell netlist of the wake-up decks) and its flow |
+| KLayout, Magic and Netgen | the drawn integrator: layout script, DRC, extraction and LVS |
+| xschem | the top cell's symbol (xschem/araleap.sym) |
+| Python 3 with numpy, scipy, matplotlib and pytest (python/requirements.txt) | synthesis, model parameters, measurements, plots, tests |
 | signoff | sign-off of every row of the specification |
 
 The project needs `signoff`, the sign-off command installed on the machine. Only its last line SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## 4 Simulation time
 
-One whole-filter transient (the passband deck, 27.1 us simulated at the typical corner) took 15.5 CPU-minutes in `signoff sim signoff/araleap.toml passband --corner tt`, against the plan's budget of 6 minutes. About 830 PSP transistors are evaluated at each of several hundred time points a clock period, most of them within a few nanoseconds of a clock edge. The CI run's wall time is given in Sec. 4.1.
+The table below gives the time of each bench in the clean-clone sign-off run of Sec. 1, summed over its runs. Each run is one ngspice process on one thread, and the eight cores were busy throughout, so the wall time of a run stands for its CPU time.
 
-### 4.1 CI wall time
+| bench | runs | minutes | longest run |
+|---|---|---|---|
+| passband | 3 | 65.7 | 22.7 (typical) |
+| stopband | 3 | 64.3 | 22.1 (typical) |
+| model_agreement | 3 | 62 | 21 (typical, slow) |
+| wakeup | 3 | 56.0 (slow stopped at 5.19 us) | 19.7 (typical) |
+| stability | 6 | 47.4 | 8.3 (slow, -40 C) |
+| clockgen | 13 | 41.8 | 3.5 |
+| thd | 1 | 21.3 | 21.3 |
+| settling | 2 | 18.3 | 10.1 |
+| noise | 3 | 17.9 | 6.1 |
+| supply_ramps | 40 | 14.0 | 0.5 |
+| wakeup_toggle | 1 | 12.5 (stopped at 3.94 us) | 12.5 |
+| startup | 23 | 11.7 | 0.6 |
+| model_ripple | 20 | 9 | 0.5 |
+| powerdown | 1 | 7.9 | 7.9 |
+| levelshift_delay | 40 | 4.0 | 0.2 |
 
-The CI run that made the figures of Sec. 1 took 2072 s of wall time (34.5 minutes, as .ci/run prints it) and 194 CPU-minutes on the machine's 8 cores, while three other simulations shared the machine. A second run of the same simulations on a clean clone, with the machine otherwise idle, took 1602 s (26.7 minutes), within the specification's aim of 30 minutes. The 27 us transients at each corner (passband, stopband and thd) set most of it.
+The sum is about 440 minutes for signoff/araleap.toml, to which the two extracted settling runs of signoff/integrator.toml add about 50 minutes on their own two cores. The whole-filter transients use gear integration, which takes about twice the CPU time of the trapezoidal integration that they used before it stopped at slow, and the wake-up decks with the sequencer's standard cells take about twice the time of those with its RTL. The clean-clone run took 5014 s of wall time (83.6 minutes, as .ci/run prints it), with the two configurations side by side and, for part of the run, up to five other simulations sharing the machine. That is over the specification's aim of 30 minutes. The nine whole-filter transients of the three corners (passband, stopband, model_agreement) alone take about 190 CPU-minutes.
+
 
 ## 5 Layout of the repository
 
@@ -109,8 +118,11 @@ The CI run that made the figures of Sec. 1 took 2072 s of wall time (34.5 minute
 |---|---|
 | spice/ | one subcircuit a file; capacitors.sp is generated by python/araleap/capacitors.py |
 | benches/ | ngspice decks, their measurement scripts and block benches |
-| python/araleap/ | ladder synthesis, capacitor ratios and unit arrays, measurements, noise estimate |
+| python/araleap/ | ladder synthesis, capacitor ratios and unit arrays, model parameters, measurements, noise estimate, standard-cell netlist writer, plots |
 | rtl/ | wake-up sequencer |
+| model/ | real-number model of the filter and its Icarus testbench |
+| layout/ | drawing script of the integrator and its picture |
+| xschem/ | symbol of the top cell and an example schematic |
 | flow/ | OpenROAD configuration of the sequencer and its script |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
 | tests/ | pytest, sequencer testbenches, planted faults |
