@@ -42,7 +42,7 @@ The table below holds the figures of the specification's rows from a sign-off ru
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow |
 
-Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.3 ns wide, non-overlap gap 2.42 to 3.16 ns (2.40 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples. The wake-up after EN dropped mid-count gave 2.50 us and 5.09 mV at slow in a run before the input common mode was corrected (doc/notes/sequencer_cells.rst).
+Figures in parentheses lie at corners that the row does not hold. With the 200 Ohm clock, single `signoff sim` runs of the wakeup deck gave 3.43 mV at typical and 1.57 mV at fast, with release at 2.503 and 2.502 us. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.3 ns wide, non-overlap gap 2.42 to 3.16 ns (2.40 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples. The wake-up after EN dropped mid-count (wakeup_toggle, 200 Ohm clock, one `signoff sim` at slow) gave release 2.503 us, 5.10 mV and 7e-6 %.
 
 The integrator is drawn (layout/integrator.py) and judged in signoff/integrator.toml: DRC and LVS pass, and its extracted settling misses the row, so the whole filter still simulates the schematic integrator. The reltol halving of each whole-filter figure is in doc/notes/tolerance_of_whole_filter_figures.rst. The rows not yet met and the parts not yet built are listed in signoff/pending, which CI prints.
 
