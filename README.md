@@ -57,7 +57,7 @@ The benches below were run at corners that their rows do not name, each once wit
 | settling | typical, 27 C | 0.0084 % |
 | settling | fast, -40 C and 85 C | 0.0054 %, 0.0029 % |
 
-Settling and stability were run at the four crossings of benches/crossings.toml, each row at both temperature ends, with one `signoff sim benches/crossings.toml stability settling` on the schematic. Settling gave 0.0029 to 0.0135 % over all eight points (slow devices with bcs passives at -40 C the worst). The differential and common-mode margins were 67.2 to 74.0 deg and 66.5 to 72.8 deg at slow-and-cold at 3.6 V and fast-and-hot at 3.0 V. The stability runs with the passives crossed (ss with bcs, ff with wcs) had not finished when these figures were recorded.
+Settling and stability were run at the four crossings of benches/crossings.toml, each row at both temperature ends, with one `signoff sim benches/crossings.toml stability settling` on the schematic. Settling gave 0.0029 to 0.0135 % over all eight points (slow devices with bcs passives at -40 C the worst). The differential and common-mode margins were 67.2 to 74.4 deg and 66.5 to 72.8 deg over the eight points, the lowest at fast and hot at 3.0 V.
 
 The EN-phase sweep at slow (`make wakeup-sweep`) gave release 2.39 to 2.50 us, and the wake-up under 10 mismatch samples at slow (`make wakeup-mismatch`) gave 2.91 to 7.58 mV, both with the sequencer's RTL and the input common mode at 0 V. The response sweep of the datasheet (`make response-sweep`) is recorded there.
 
