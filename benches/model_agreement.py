@@ -29,11 +29,7 @@ def transistor_gain_db(folder, vdd):
 
 def main():
     try:
-        header = model.environment_file("SIGNOFF_HEADER")
-        netlist = model.environment_file("SIGNOFF_NETLIST")
-        folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or "")
-        if not folder.is_dir():
-            raise model.ModelError("SIGNOFF_DIR is not a folder")
+        header, netlist, folder = model.bench_inputs()
         if "SIGNOFF_VDD" not in os.environ:
             raise model.ModelError("SIGNOFF_VDD is not set")
         network = leapfrog.design()
@@ -47,8 +43,7 @@ def main():
         print(f"model_agreement: {error}", file=sys.stderr)
         return 1
 
-    print(f"opamp_gain_db = {blocks['opamp_gain_db']:.4f}")
-    print(f"settling_error_pct = {blocks['settling_error_pct']:.6f}")
+    model.print_blocks(blocks)
     print(f"model_gain_db = {gains[0]:.5f}")
     print(f"model_gain_580k_db = {gains[1]:.5f}")
     print(f"transistor_gain_db = {transistors:.5f}")

@@ -28,11 +28,7 @@ def write_sweep(path, tones, gains):
 
 def main():
     try:
-        header = model.environment_file("SIGNOFF_HEADER")
-        netlist = model.environment_file("SIGNOFF_NETLIST")
-        folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or "")
-        if not folder.is_dir():
-            raise model.ModelError("SIGNOFF_DIR is not a folder")
+        header, netlist, folder = model.bench_inputs()
         network = leapfrog.design()
         parameters, blocks = model.block_parameters(network, header, netlist, folder)
 
@@ -48,8 +44,7 @@ def main():
         print(f"model_ripple: {error}", file=sys.stderr)
         return 1
 
-    print(f"opamp_gain_db = {blocks['opamp_gain_db']:.4f}")
-    print(f"settling_error_pct = {blocks['settling_error_pct']:.6f}")
+    model.print_blocks(blocks)
     print(f"gain_min_db = {min(gains_db):.5f}")
     print(f"gain_max_db = {max(gains_db):.5f}")
     print(f"ripple_db = {ripple:.5f}")

@@ -264,6 +264,21 @@ def environment_file(name):
     return pathlib.Path(value)
 
 
+def bench_inputs():
+    """Header, netlist and run folder that signoff hands a command bench."""
+    header = environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST")
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or "")
+    if not folder.is_dir():
+        raise ModelError("SIGNOFF_DIR is not a folder")
+    return header, netlist, folder
+
+
+def print_blocks(blocks):
+    print(f"opamp_gain_db = {blocks['opamp_gain_db']:.4f}")
+    print(f"settling_error_pct = {blocks['settling_error_pct']:.6f}")
+
+
 def run_deck(deck, folder, header, netlist=None, minutes=60):
     """Run one deck behind the corner's header (and the listed cells), returning its log."""
     if shutil.which("ngspice") is None:
