@@ -10,9 +10,9 @@
 .param clock_ohm=50
 .param supply_ramp_s=40n
 
-* Gear integration at the default reltol. Trapezoidal integration is about
-* 40 % faster, but at slow it stopped with "timestep too small" during the
-* supply ramp (passband, 10.8 ns) and at a phase edge (stopband, 9.19 us).
+* Gear integration at the default reltol. Trapezoidal integration takes about
+* half the CPU time, but at slow it stopped with "timestep too small" during
+* the supply ramp (passband, 10.8 ns) and at a phase edge (stopband, 9.19 us).
 * Each deck that co-simulates the sequencer RTL also sets xtrtol=7 in its
 * control block, because XSPICE bridges otherwise cut trtol to 1 for the whole
 * circuit and double the run time.
