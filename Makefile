@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all capacitors rtl sequencer-cells layout layout-png test simulate signoff crossings wakeup-sweep wakeup-mismatch response-sweep wakeup-record plots model-sweep clean
+.PHONY: all capacitors rtl sequencer-cells layout layout-png test simulate signoff crossings wakeup-crossings wakeup-sweep wakeup-mismatch response-sweep wakeup-record plots model-sweep clean
 
 all: capacitors rtl sequencer-cells layout
 
@@ -91,6 +91,12 @@ ENABLES := 100n,115.625n,126n,131.25n,146.875n,162.5n,178.125n,193.75n,209.375n
 
 crossings: all
 	signoff sim benches/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --samples 0 -j $(CORES) --out build/records/crossings
+
+# EN at three phases of one clock period, two of them beside a CLK fall
+EN_PHASES := 124n,126n,187.5n
+
+wakeup-crossings: all
+	signoff sim benches/crossings.toml wakeup --corner $(CROSSINGS) --at enable_s=$(EN_PHASES) -j $(CORES) --out build/records/wakeup_crossings
 
 wakeup-sweep: all
 	signoff sim signoff/araleap.toml wakeup --corner slow --at enable_s=$(ENABLES) -j $(CORES) --out build/records/wakeup_sweep

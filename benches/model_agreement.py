@@ -14,8 +14,8 @@ from araleap import leapfrog, measure, model  # noqa: E402
 TONE_HZ = 300e3
 EDGE_HZ = 580e3
 
-# record of 80 clock periods after 8 time constants of the slowest pole, as the passband bench
-RECORD_S = (17.1e-6, 27.1e-6)
+# record of 80 clock periods, as the passband bench
+RECORD_S = (11.1e-6, 21.1e-6)
 
 
 def transistor_gain_db(folder, vdd):

@@ -11,8 +11,14 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
 from araleap import measure, wakeup  # noqa: E402
 
-# record of 80 clock periods after 8 time constants of the slowest pole
-RECORD = ["--start", "17.1e-6", "--stop", "27.1e-6"]
+# records of 80 clock periods, from 8.7 us after release
+# THD reads harmonics near -100 dBc, so its record starts 6 us later, when the
+# filter's start transient has decayed below them
+RECORD = {
+    "passband": ["--start", "11.1e-6", "--stop", "21.1e-6"],
+    "stopband": ["--start", "11.1e-6", "--stop", "21.1e-6"],
+    "thd":      ["--start", "17.1e-6", "--stop", "27.1e-6"],
+}
 
 FIGURES = {
     "passband": [
@@ -51,7 +57,7 @@ def main(bench):
     threshold = ["--threshold", str(float(os.environ["SIGNOFF_VDD"]) / 2)]
     status = 0
     for request in FIGURES[bench]:
-        status |= measure.main(request + RECORD + threshold)
+        status |= measure.main(request + RECORD[bench] + threshold)
     return status
 
 

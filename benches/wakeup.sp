@@ -20,6 +20,11 @@
 * harness's 50 Ohm, the slow runs with the sequencer's cells stopped with
 * "timestep too small" at CLK edges (5.19 us, and 3.94 us after EN toggled).
 .param clock_ohm=200
+
+* CLK and EN carry their pin and wire capacitance. Without it, slow devices
+* with bcs passives stopped at the first CLK edge (71 ns, trouble at CLK or EN).
+cclock_pin  clk 0 200f
+cenable_pin en  0 50f
 .csparam stop_s=6.5u
 
 .control

@@ -19,6 +19,11 @@
 * "timestep too small" at CLK edges (5.19 us, and 3.94 us after EN toggled).
 .param clock_ohm=200
 
+* CLK and EN carry their pin and wire capacitance. Without it, slow devices
+* with bcs passives stopped at the first CLK edge (71 ns, trouble at CLK or EN).
+cclock_pin  clk 0 200f
+cenable_pin en  0 50f
+
 * EN drops after ten counted cycles and rises again just after a CLK fall. The
 * figures are judged from the last rise.
 .param drop_s=1.6u again_s=1.876u

@@ -141,6 +141,9 @@ The figures below come from the runs listed in this table. Every run simulated t
    * - E
      - wake-up record of Sec. 6, ``signoff sim`` of the wakeup bench at typical
      - schematic
+   * - F
+     - model sweep of Sec. 5 (``make model-sweep``), the model_ripple bench with its sweep at each corner, no mismatch
+     - model, with parameters from the schematic blocks of that corner
 
 The table gives every row of the specification with its limit and its figure at each corner. A blank cell means that the row does not name that corner.
 
@@ -278,71 +281,84 @@ The response was read on transistors at the typical corner from 12 tones between
 
 .. figure:: response.png
 
-   Response from 20 kHz to 4 MHz. Points: transistors at typical, run D on the schematic. Line: the synthesis response of the quantised design with stage 1's input sampling, standing in for the model, whose sweep (make model-sweep) was not run for this figure.
+   Response from 20 kHz to 4 MHz. Points: transistors at typical, run D on the schematic. Lines: the model at each corner, run F. The model's mismatch spread was not recorded.
 
 .. figure:: passband.png
 
    Passband from 20 to 700 kHz, same sources as the figure above.
 
-The table below gives each tone of run D beside the synthesis response.
+The table below gives each tone of run D beside the model at typical (run F) and the synthesis response.
 
 .. list-table::
    :header-rows: 1
 
    * - Tone
      - Transistors, typical
+     - Model, typical
      - Synthesis
-     - Difference
+     - Transistors less model
    * - 100 kHz
      - -0.027 dB
+     - -0.031 dB
      - -0.015 dB
-     - -0.012 dB
+     - +0.004 dB
    * - 200 kHz
      - -0.033 dB
+     - -0.039 dB
      - -0.023 dB
-     - -0.010 dB
+     - +0.006 dB
    * - 300 kHz
      - 0.019 dB
+     - 0.010 dB
      - 0.023 dB
-     - -0.005 dB
+     - +0.009 dB
    * - 400 kHz
      - 0.086 dB
+     - 0.073 dB
      - 0.080 dB
-     - +0.006 dB
+     - +0.013 dB
    * - 500 kHz
      - 0.102 dB
+     - 0.086 dB
      - 0.084 dB
-     - +0.017 dB
+     - +0.016 dB
    * - 600 kHz
      - 0.205 dB
+     - 0.185 dB
      - 0.174 dB
-     - +0.032 dB
+     - +0.020 dB
    * - 700 kHz
      - -2.588 dB
+     - -2.611 dB
      - -2.886 dB
-     - +0.298 dB
+     - +0.023 dB
    * - 800 kHz
      - -12.551 dB
+     - -12.571 dB
      - -13.073 dB
-     - +0.522 dB
+     - +0.020 dB
    * - 1 MHz
      - -33.981 dB
+     - -33.958 dB
      - -34.995 dB
-     - +1.014 dB
+     - -0.023 dB
    * - 1.2 MHz
      - -56.869 dB
+     - -57.533 dB
      - -54.324 dB
-     - -2.544 dB
+     - +0.664 dB
    * - 2 MHz
      - -51.170 dB
+     - -52.095 dB
      - -51.890 dB
-     - +0.720 dB
+     - +0.925 dB
    * - 3 MHz
      - -46.579 dB
+     - -47.775 dB
      - -47.627 dB
-     - +1.048 dB
+     - +1.196 dB
 
-Up to 600 kHz the transistors follow the synthesis within 0.04 dB, and the five tones from 100 to 500 kHz span 0.135 dB. Above the band edge the transistor response lies slightly higher in frequency. The 1.2 MHz tone sits close to the first transmission zero (1.14 MHz in the synthesis), so a small shift of the zero moves its figure by several dB. It lies 56.9 dB below the 300 kHz gain.
+Up to 600 kHz the transistors follow the synthesis within 0.04 dB, and the five tones from 100 to 500 kHz span 0.135 dB. Above the band edge the transistor response lies slightly higher in frequency than the synthesis. The model, which carries each integrator's finite gain and settling error and the capacitor arrays as read from the netlist, follows the transistors within 0.025 dB up to 1 MHz. In the stopband the transistors lie 0.7 to 1.2 dB above the model. The 1.2 MHz tone sits close to the first transmission zero (1.14 MHz in the synthesis), so a small shift of the zero moves its figure by several dB. It lies 56.9 dB below the 300 kHz gain.
 
 Run D ran benches/response.sp with ``--at tone_set=1,2,3,4`` on the schematic, with gear integration at reltol 1e-3 and supplies ramped in 100 ns. Its netlist predates the estimated wire loads of the shifted enable lines. Each transient took 1383 to 1426 CPU-seconds. A copy of the first tone set with reltol halved to 5e-4 moved its three gains by 0.0001 dB (100 kHz), 0.0001 dB (600 kHz) and 0.002 dB (1 MHz), and took 1822 CPU-seconds. Like every whole-filter bench so far, it drove the input pins about 0 V (Sec. 3).
 

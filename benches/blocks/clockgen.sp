@@ -121,7 +121,7 @@ cclkd      clkd    0       20f   $ sequencer clock pin and wire
 * ------------------------------------------------------------------------------
 .control
 save v(avdd) v(clk) v(en) v(rst_in) v(pre_in) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p2e) v(rst) v(rstb) v(pre) v(preb) v(clkd) i(vavdd) i(vdvdd)
-tran 0.1n 3900n 0 0.2n uic
+tran 0.1n 3900n 0 1n uic
 
 define smaller(x, y) (x lt y ? x : y)
 define larger(x, y) (x gt y ? x : y)

@@ -78,6 +78,18 @@ The table below gives each figure at both tolerances.
      - 4.486 mV
      - 0.037 mV
      - 0.56 mV
+   * - thd.thd_db, gear
+     - typical
+     - -98.45 dB
+     - -99.18 dB
+     - 0.73 dB
+     - 4.8 dB
+   * - wakeup.cm_error_mv, 200 Ohm clock
+     - slow
+     - 5.10 mV
+     - 5.16 mV
+     - 0.06 mV
+     - 0.49 mV
    * - powerdown.supply_ua
      - fast
      - 0.1327 uA
@@ -85,4 +97,9 @@ The table below gives each figure at both tolerances.
      - 0.0002 uA
      - 0.19 uA
 
-Every figure moved by less than a tenth of its margin, so the tolerances stand. The THD figure moves most, because its harmonics lie near -100 dBc, where the simulator's error is of the same size. Each run was one ``signoff sim`` at the named corner, the halved ones from copies of the decks that differ only in their .option line. The gear pairs at slow ran before the enable lines got their estimated wire loads. The thd deck was not halved again with gear.
+Every figure moved by less than a tenth of its margin, so the tolerances stand. The THD figure moves most, because its harmonics lie near -100 dBc, where the simulator's error is of the same size. Each run was one ``signoff sim`` at the named corner, the halved ones from copies of the decks that differ only in their .option line. The gear pairs of passband and stopband at slow ran before the enable lines got their estimated wire loads. The gear pair of thd compares the clean-clone sign-off run (Sec. 1 of the README) with one halved run of the present harness, and the wakeup pair compares single runs with the 200 Ohm clock, both before CLK and EN got their pin capacitance.
+
+Record start
+------------
+
+The passband, stopband and model_agreement decks read a record of 80 clock periods from 11.1 to 21.1 us, 8.7 us after release, and stop there. They used to read it from 17.1 to 27.1 us. On the saved outputs of the slow passband run and of the clean-clone stopband runs, moving the record to the earlier start changed the gain at slow by 0.0010 dB (0.02452 to 0.02349 dB) and the attenuation by 0.116 dB at slow, 0.127 dB at typical and 0.139 dB at fast (56.510 to 56.626 dB at slow), against a tenth of margin of 0.047 dB and 2.05 dB. The attenuation still drifts by about 0.06 dB between records that start at 13.1 and 17.1 us, so the earlier record reads it about 0.15 dB high. The THD record keeps its start at 17.1 us, because a record from 11.1 us read -69.4 dB instead of -98.4 dB at typical: the start transient of the filter still lies above the harmonics there.

@@ -11,7 +11,7 @@ The stops came back exactly when a run was repeated, yet a copy of the passband 
 
 The long decks now use gear integration at reltol 1e-3 (benches/harness.sp). At slow on the schematic, with ``signoff sim`` on copies of the decks that set gear, the passband deck gave 0.0255 dB and 9.85 mW and the stopband deck 56.52 dB, and both ran through. The figures with reltol halved are in the note on the tolerance of the whole-filter figures.
 
-With gear, the passband deck at typical then stopped at 25.6 ns with trouble at en_a's complement (enb_a), where the EN shifter's latch settles into its power-down state as DVDD rises. enb_a and en_a run past all five integrators, yet carried no wire load in the top cell, so the shifter's 20 um output stage drove only gate capacitance. The top cell now carries an estimated 200 fF on each of them and 20 fF on the retimed RST and PRE lines (spice/araleap.sp). With these loads the passband deck at typical ran through with gear (0.0188 dB, 14.50 mW). Trapezoidal integration still stopped the slow passband deck, now at 71 ns, so gear stays.
+With gear, the passband deck at typical then stopped at 25.6 ns with trouble at en_a's complement (enb_a), where the EN shifter's latch settles into its power-down state as DVDD rises. enb_a and en_a run past all five integrators, yet carried no wire load in the top cell, so the shifter's 20 um output stage drove only gate capacitance. The top cell now carries an estimated 200 fF on each of them and 20 fF on the retimed RST and PRE lines (spice/araleap.sp). With these loads the passband deck at typical ran through with gear (0.0188 dB, 14.50 mW). Trapezoidal integration still stopped the slow passband deck, now at 71 ns, so gear stays. A later trial with the input common mode ramped as in the present harness stopped the same way at slow (71.3 ns), and with the clock through 200 Ohm it stopped at 1.13 us with trouble at CLK.
 
 Gear costs about twice the CPU time of trapezoidal integration on these decks: the typical passband deck took 40 minutes of wall time with the machine's eight cores shared by about ten runs.
 
