@@ -298,15 +298,15 @@ The table below gives each tone of run D beside the model at typical (run F) and
      - Synthesis
      - Transistors less model
    * - 100 kHz
-     - -0.027 dB
+     - -0.026 dB
      - -0.031 dB
      - -0.015 dB
      - +0.004 dB
    * - 200 kHz
-     - -0.033 dB
+     - -0.032 dB
      - -0.039 dB
      - -0.023 dB
-     - +0.006 dB
+     - +0.007 dB
    * - 300 kHz
      - 0.019 dB
      - 0.010 dB
@@ -321,12 +321,12 @@ The table below gives each tone of run D beside the model at typical (run F) and
      - 0.102 dB
      - 0.086 dB
      - 0.084 dB
-     - +0.016 dB
+     - +0.017 dB
    * - 600 kHz
-     - 0.205 dB
+     - 0.206 dB
      - 0.185 dB
      - 0.174 dB
-     - +0.020 dB
+     - +0.021 dB
    * - 700 kHz
      - -2.588 dB
      - -2.611 dB
@@ -338,29 +338,29 @@ The table below gives each tone of run D beside the model at typical (run F) and
      - -13.073 dB
      - +0.020 dB
    * - 1 MHz
-     - -33.981 dB
+     - -33.982 dB
      - -33.958 dB
      - -34.995 dB
-     - -0.023 dB
+     - -0.024 dB
    * - 1.2 MHz
-     - -56.869 dB
+     - -56.855 dB
      - -57.533 dB
      - -54.324 dB
-     - +0.664 dB
+     - +0.678 dB
    * - 2 MHz
-     - -51.170 dB
+     - -51.172 dB
      - -52.095 dB
      - -51.890 dB
-     - +0.925 dB
+     - +0.923 dB
    * - 3 MHz
-     - -46.579 dB
+     - -46.581 dB
      - -47.775 dB
      - -47.627 dB
-     - +1.196 dB
+     - +1.194 dB
 
-Up to 600 kHz the transistors follow the synthesis within 0.04 dB, and the five tones from 100 to 500 kHz span 0.135 dB. Above the band edge the transistor response lies slightly higher in frequency than the synthesis. The model, which carries each integrator's finite gain and settling error and the capacitor arrays as read from the netlist, follows the transistors within 0.025 dB up to 1 MHz. In the stopband the transistors lie 0.7 to 1.2 dB above the model. The 1.2 MHz tone sits close to the first transmission zero (1.14 MHz in the synthesis), so a small shift of the zero moves its figure by several dB. It lies 56.9 dB below the 300 kHz gain.
+Up to 600 kHz the transistors follow the synthesis within 0.04 dB, and the five tones from 100 to 500 kHz span 0.135 dB. Above the band edge the transistor response lies slightly higher in frequency than the synthesis. The model, which carries each integrator's finite gain and settling error and the capacitor arrays as read from the netlist, follows the transistors within 0.025 dB up to 1 MHz. In the stopband the transistors lie 0.7 to 1.2 dB above the model. The 1.2 MHz tone sits close to the first transmission zero (1.14 MHz in the synthesis), so a small shift of the zero moves its figure by several dB. It lies 56.87 dB below the 300 kHz gain.
 
-Run D ran benches/response.sp with ``--at tone_set=1,2,3,4`` on the schematic, with gear integration at reltol 1e-3 and supplies ramped in 100 ns. Its netlist predates the estimated wire loads of the shifted enable lines. Each transient took 1383 to 1426 CPU-seconds. A copy of the first tone set with reltol halved to 5e-4 moved its three gains by 0.0001 dB (100 kHz), 0.0001 dB (600 kHz) and 0.002 dB (1 MHz), and took 1822 CPU-seconds. Like every whole-filter bench so far, it drove the input pins about 0 V (Sec. 3).
+Run D ran benches/response.sp with ``--at tone_set=1,2,3,4`` on the schematic (``make response-sweep``), with gear integration at reltol 1e-3, the estimated wire loads of the shifted enable lines and the input common mode at VCM. Each transient took 1417 to 1534 CPU-seconds. An earlier sweep with the same tones, run before the enable-line loads and with the input pins about 0 V, gave every gain within 0.014 dB of these. A copy of the first tone set of that earlier sweep with reltol halved to 5e-4 moved its three gains by 0.0001 dB (100 kHz), 0.0001 dB (600 kHz) and 0.002 dB (1 MHz).
 
 6 Wake-up
 =========

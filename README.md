@@ -57,9 +57,32 @@ The benches below were run at corners that their rows do not name, each once wit
 | settling | typical, 27 C | 0.0084 % |
 | settling | fast, -40 C and 85 C | 0.0054 %, 0.0029 % |
 
-Settling and stability were run at the four crossings of benches/crossings.toml, each row at both temperature ends, with one `signoff sim benches/crossings.toml stability settling` on the schematic. Settling gave 0.0029 to 0.0135 % over all eight points (slow devices with bcs passives at -40 C the worst). The differential and common-mode margins were 67.2 to 74.4 deg and 66.5 to 72.8 deg over the eight points, the lowest at fast and hot at 3.0 V.
+The EN-phase sweep at slow (`make wakeup-sweep`) gave release 2.39 to 2.50 us, and the wake-up under 10 mismatch samples at slow (`make wakeup-mismatch`) gave 2.91 to 7.58 mV, both with the sequencer's RTL and the input common mode at 0 V. The response sweep (`make response-sweep`) and the model sweep (`make model-sweep`) are recorded in the datasheet.
 
-The EN-phase sweep at slow (`make wakeup-sweep`) gave release 2.39 to 2.50 us, and the wake-up under 10 mismatch samples at slow (`make wakeup-mismatch`) gave 2.91 to 7.58 mV, both with the sequencer's RTL and the input common mode at 0 V. The response sweep of the datasheet (`make response-sweep`) is recorded there.
+### 1.2 Crossings
+
+Each block's shortest bench was run once at the four crossings of benches/crossings.toml, on the schematic and without mismatch (`make crossings`, `make wakeup-crossings`). The crossings are slow devices at -40 C and 3.6 V (DVDD 1.08 V), fast devices at 85 C and 3.0 V (DVDD 1.08 V), slow devices with bcs passives, and fast devices with wcs passives. The table below gives the range of each figure over the four crossings and the crossing with the worst value. Settling and stability were run at both temperature ends of each crossing, and the wake-up deck with EN at 124, 126 and 187.5 ns (just before and just after a CLK fall, and half a period later).
+
+| bench | figure | limit | over the crossings | worst at |
+|---|---|---|---|---|
+| startup | bias start-up to 1 % | at most 2 us | 0.117 to 0.134 us | fast devices, wcs passives |
+| levelshift_delay | delay from DVDD | at most 62.5 ns | 3.85 to 4.84 ns | fast and hot, 3.0 V |
+| supply_ramps | rest after DVDD loss | at most 5 us | 1.30 to 2.22 us | fast and hot, 3.0 V |
+| supply_ramps | worst output level with AVDD in range | at most 0.3 V | 0.14 to 0.20 mV | slow and cold, 3.6 V |
+| supply_ramps | AVDD from which the outputs hold | at most 2.5 V | 0.80 to 1.39 V | slow and cold, 3.6 V |
+| supply_ramps | AVDD current, DVDD absent | at most 100 nA | 0.25 to 8.98 nA | fast and hot, 3.0 V |
+| supply_ramps | shifter current, DVDD present | at most 100 nA | 21.9 to 46.3 nA | slow and cold, 3.6 V |
+| clockgen | narrowest phase | at least 56 ns | 59.45 to 59.91 ns | fast devices, wcs passives |
+| clockgen | shortest non-overlap gap | at least 2 ns | 2.548 to 3.023 ns | slow devices, bcs passives |
+| clockgen | longest non-overlap gap | at most 4 ns | 2.576 to 3.044 ns | fast devices, wcs passives |
+| settling | stages 1 and 5 | at most 0.1 % | 0.0029 to 0.0135 % | slow devices, bcs passives, -40 C |
+| stability | differential margin | at least 45 deg | 67.2 to 74.4 deg | fast and hot, 3.0 V |
+| stability | common-mode margin | at least 45 deg | 66.5 to 72.8 deg | fast and hot, 3.0 V |
+| wakeup | release after EN | at most 3 us | 2.441 to 2.505 us | slow and cold, 3.6 V, EN at 124 ns |
+| wakeup | output common mode at release | at most 10 mV | 1.45 to 5.82 mV | slow and cold, 3.6 V, EN at 187.5 ns |
+| wakeup | bias current at release | at most 1 % | 2e-6 to 4e-6 % | fast and hot, 3.0 V, EN at 126 ns |
+
+Every crossing met every row. The wake-up deck first stopped at 71 ns with "timestep too small" at slow devices with bcs passives, and ran through once CLK and EN carried their pin capacitance (doc/notes/timestep_at_clock_edges.rst). EN at 124 ns misses the CLK fall at 125 ns and is captured one period later, as is EN at 126 ns, so it gives the longest release, 2 ns longer than at 126 ns. The wake-up runs took 1317 to 1444 s of wall time each, with the machine shared by about eight runs. The clockgen runs used the deck's earlier 0.2 ns step limit and the stability runs its earlier 30 us operating-point transient (Sec. 4).
 
 ## 2 Commands
 
@@ -73,7 +96,7 @@ Run the tests (synthesis, model, measurement scripts, sequencer netlist and benc
 
 Both need the tools listed below on PATH. `.ci/run` installs the Python packages into a fresh environment, builds everything from source, runs `make test`, then runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 
-The records outside CI are make targets: `crossings`, `wakeup-sweep`, `wakeup-mismatch`, `response-sweep`, `wakeup-record`, `model-sweep` and `plots` (which makes the datasheet's curves from build/records/).
+The records outside CI are make targets: `crossings`, `wakeup-crossings`, `wakeup-sweep`, `wakeup-mismatch`, `response-sweep`, `wakeup-record`, `model-sweep` and `plots` (which makes the datasheet's curves from build/records/).
 
 ## 3 Tools
 
