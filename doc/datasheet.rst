@@ -127,7 +127,7 @@ The figures below come from the runs listed in this table. Every run simulated t
      - What was run
      - View
    * - A
-     - ``.ci/run`` on a clean clone of this design (2026-12-23), both sign-off configurations
+     - ``.ci/run`` on a clean clone of commit 3013297 (2026-12-24), both sign-off configurations
      - schematic with junction areas and estimated wire loads; model rows on the model
    * - B
      - ``signoff sim`` of single benches while the design was changed
@@ -159,9 +159,9 @@ The table gives every row of the specification with its limit and its figure at 
      - View and run
    * - Gain at 300 kHz, 100 mVpp
      - 0 +/- 0.5 dB
-     - 0.019 dB
-     - 0.025 dB
-     - 0.016 dB
+     - 0.018 dB
+     - 0.023 dB
+     - 0.015 dB
      - schematic, A
    * - Attenuation at 1.2 MHz below passband, extracted integrator
      - at least 36 dB
@@ -171,9 +171,9 @@ The table gives every row of the specification with its limit and its figure at 
      - extracted, C, input common mode at 0 V
    * - Same, schematic
      -
-     - 56.81 dB
-     - 56.51 dB
-     - 57.10 dB
+     - 56.94 dB
+     - 56.63 dB
+     - 57.24 dB
      - schematic, A
    * - Passband ripple, 20 to 580 kHz, capacitor mismatch
      - at most 0.5 dB, slow
@@ -198,19 +198,19 @@ The table gives every row of the specification with its limit and its figure at 
      - 2.503 us
      - 2.503 us
      - 2.502 us
-     - schematic, A (slow: B)
+     - schematic, A
    * - Output common mode at release
      - at most 10 mV
-     - 3.38 mV
-     - 5.10 mV
-     - 1.54 mV
-     - schematic, A (slow: B)
+     - 3.37 mV
+     - 5.09 mV
+     - 1.61 mV
+     - schematic, A
    * - Bias current at release
      - at most 1 %
      - 4e-6 %
      - 7e-6 %
      - 1e-6 %
-     - schematic, A (slow: B)
+     - schematic, A
    * - Active power
      - at most 18 mW, typical
      - 14.50 mW
@@ -231,9 +231,9 @@ The table gives every row of the specification with its limit and its figure at 
      - schematic, A
    * - Common-mode phase margin, -40 C and 85 C
      - at least 45 deg
-     - 70.5, 69.4 deg
-     - 72.8, 71.8 deg
-     - 67.9, 66.6 deg
+     - 70.5, 69.3 deg
+     - 72.8, 71.7 deg
+     - 67.9, 66.5 deg
      - schematic, A
    * - Bias start-up to 1 %
      - at most 2 us
@@ -243,9 +243,9 @@ The table gives every row of the specification with its limit and its figure at 
      - schematic, A
    * - Model against transistors, gain at 300 kHz
      - at most 0.3 dB
-     - 0.009 dB
-     - 0.015 dB
-     - 0.006 dB
+     - 0.008 dB
+     - 0.014 dB
+     - 0.005 dB
      - model and schematic, A
    * - Sequencer bench failures, unknown outputs after reset
      - 0, 0
@@ -272,7 +272,7 @@ The table gives every row of the specification with its limit and its figure at 
      -
      - schematic, A
 
-Figures in parentheses lie at corners that the row does not hold. In run A the wake-up deck stopped at slow with "timestep too small" at a CLK edge (5.19 us). The wake-up decks now take the clock through 200 Ohm, and the slow figures above come from one run of that deck (B). The settling row is not met on the extracted integrator, so the whole filter still simulates the schematic integrator, and the attenuation row has extracted figures from single runs (C) made before the bench's input common mode was corrected.
+Figures in parentheses lie at corners that the row does not hold. The settling row is not met on the extracted integrator, so the whole filter still simulates the schematic integrator, and the attenuation row has extracted figures from single runs (C), made with the earlier record from 17.1 us and before the bench's input common mode was corrected.
 
 5 Frequency response
 ====================
@@ -383,4 +383,4 @@ While EN is low every current source is off, the VCM divider is open, the clock 
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. The in-band output noise is therefore an estimate. Each phase's network is analysed with .noise, and the two are combined as a sampled estimate. The estimate is 186 uVrms at typical, 155 uVrms at slow and 217 uVrms at fast (run A), against the stretch limit of 300 uVrms.
 
-The total harmonic distortion of a 400 mVpp tone at 100 kHz is -98.4 dB at typical (run A). Its harmonics lie near -100 dBc, where the simulator's own error is of the same size, and halving reltol moved the figure by 1.5 dB.
+The total harmonic distortion of a 400 mVpp tone at 100 kHz is -98.4 dB at typical (run A). Its harmonics lie near -100 dBc, where the simulator's own error is of the same size, and halving reltol moved the figure by 0.7 dB.

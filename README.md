@@ -17,34 +17,37 @@ The filter simulates a doubly terminated LC ladder with 10 % reflection (0.044 d
 
 ## 1 Results
 
-The table below holds the figures of the specification's rows from a sign-off run of this design on a clean clone (`.ci/run`, 2026-12-23), on the schematic with junction areas and estimated wire loads unless a row says otherwise. In that run the wake-up and wake-up-after-toggle decks stopped at slow with "timestep too small" at CLK edges, so their slow figures come from the single run named in the row, after the wake-up decks got a 200 Ohm clock source (doc/notes/trapezoidal_stop_at_slow.rst). The CI of the submission repeats the whole run.
+The table below holds the figures of the specification's rows from a sign-off run of this design on a clean clone (`.ci/run` of commit 3013297, 2026-12-24), on the schematic with junction areas and estimated wire loads unless a row says otherwise.
 
 | row | limit | typical | slow | fast | bench, view |
 |---|---|---|---|---|---|
-| gain at 300 kHz, 100 mVpp | 0 +/- 0.5 dB | 0.019 dB | 0.025 dB | 0.016 dB | passband, schematic |
-| attenuation at 1.2 MHz below 200 kHz | at least 36 dB | 56.81 dB | 56.51 dB | 57.10 dB | stopband, schematic |
-| same, extracted integrator | at least 36 dB | not run | 56.32 dB | 57.0 dB | stopband, one `signoff sim` each, input common mode at 0 V |
-| 7.7 MHz blocker at its 300 kHz alias | recorded | -20.95 dB | -20.48 dB | -21.43 dB | stopband, schematic |
+| gain at 300 kHz, 100 mVpp | 0 +/- 0.5 dB | 0.018 dB | 0.023 dB | 0.015 dB | passband, schematic |
+| attenuation at 1.2 MHz below 200 kHz | at least 36 dB | 56.94 dB | 56.63 dB | 57.24 dB | stopband, schematic |
+| same, extracted integrator | at least 36 dB | not run | 56.32 dB | 57.0 dB | stopband, one `signoff sim` each, earlier record and input common mode at 0 V |
+| 7.7 MHz blocker at its 300 kHz alias | recorded | -20.96 dB | -20.49 dB | -21.44 dB | stopband, schematic |
 | passband ripple, 20 to 580 kHz, capacitor mismatch | at most 0.5 dB, slow | | 0.201 to 0.217 dB (20 samples) | | model_ripple, model |
-| model against transistors at 300 kHz | at most 0.3 dB | 0.009 dB | 0.015 dB | 0.006 dB | model_agreement, model and schematic |
-| release after EN | at most 3 us | 2.503 us | 2.503 us (single run) | 2.502 us | wakeup, schematic, sequencer in cells |
-| output common mode at release | at most 10 mV | 3.38 mV | 5.10 mV (single run) | 1.54 mV | wakeup |
-| bias current at release | at most 1 % | 4e-6 % | 7e-6 % (single run) | 1e-6 % | wakeup |
+| model against transistors at 300 kHz | at most 0.3 dB | 0.008 dB | 0.014 dB | 0.005 dB | model_agreement, model and schematic |
+| release after EN | at most 3 us | 2.503 us | 2.503 us | 2.502 us | wakeup, schematic, sequencer in cells |
+| output common mode at release | at most 10 mV | 3.37 mV | 5.09 mV | 1.61 mV | wakeup |
+| bias current at release | at most 1 % | 4e-6 % | 7e-6 % | 1e-6 % | wakeup |
+| release, common mode and bias after EN fell mid-count | 3 us, 10 mV, 1 %, slow | | 2.503 us, 5.10 mV, 7e-6 % | | wakeup_toggle |
 | active power | at most 18 mW, typical | 14.50 mW | (9.85 mW) | (21.39 mW) | passband |
 | power-down current, sequencer cells included | at most 2 uA, fast | | | 0.381 uA | powerdown |
 | settling error, stage 1 and stage 5, -40 C and 85 C | at most 0.1 %, slow | | 0.0141 %, 0.0084 % | | settling, schematic |
 | same, extracted integrator | at most 0.1 %, slow | | 0.112 %, 0.117 % (not met) | | settling in signoff/integrator.toml |
 | differential phase margin, -40 C and 85 C | at least 45 deg | 71.6, 69.8 deg | 73.7, 72.7 deg | 69.2, 66.8 deg | stability |
-| common-mode phase margin, -40 C and 85 C | at least 45 deg | 70.5, 69.4 deg | 72.8, 71.8 deg | 67.9, 66.6 deg | stability |
+| common-mode phase margin, -40 C and 85 C | at least 45 deg | 70.5, 69.3 deg | 72.8, 71.7 deg | 67.9, 66.5 deg | stability |
 | bias start-up to 1 % | at most 2 us | 0.125 us | 0.134 us | 0.118 us | startup |
 | THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -98.4 dB | | | thd |
 | in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 186 uVrms | 155 uVrms | 217 uVrms | noise |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow |
 
-Figures in parentheses lie at corners that the row does not hold. With the 200 Ohm clock, single `signoff sim` runs of the wakeup deck gave 3.43 mV at typical and 1.57 mV at fast, with release at 2.503 and 2.502 us. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.3 ns wide, non-overlap gap 2.42 to 3.16 ns (2.40 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples. The wake-up after EN dropped mid-count (wakeup_toggle, 200 Ohm clock, one `signoff sim` at slow) gave release 2.503 us, 5.10 mV and 7e-6 %.
+Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.3 ns wide, non-overlap gap 2.42 to 3.16 ns (2.40 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples.
 
 The integrator is drawn (layout/integrator.py) and judged in signoff/integrator.toml: DRC and LVS pass, and its extracted settling misses the row, so the whole filter still simulates the schematic integrator. The reltol halving of each whole-filter figure is in doc/notes/tolerance_of_whole_filter_figures.rst. The rows not yet met and the parts not yet built are listed in signoff/pending, which CI prints.
+
+`signoff run signoff/araleap.toml --release` was run once, on a clone of commit e8c0bfd built with `make all`, with three parallel runs on a machine shared with other simulations. Its verdict was SIGNOFF PASS: spec 33 of 33 items and faults 3 of 3 passed, in 13448 s of wall time. That commit differs from this one in the record lengths and step limits of Sec. 4 and in the pin capacitance of the wake-up decks. The release covers the filter's configuration alone. signoff/integrator.toml, whose extracted settling stays open, was not run with --release.
 
 ### 1.1 Records outside CI
 
@@ -114,28 +117,40 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 
 ## 4 Simulation time
 
-The table below gives the time of each bench in the clean-clone sign-off run of Sec. 1, summed over its runs. Each run is one ngspice process on one thread, and the eight cores were busy throughout, so the wall time of a run stands for its CPU time.
+The table below gives the wall time of each bench in the clean-clone sign-off run of Sec. 1, summed over its runs. Each run is one ngspice process on one thread. For the first hour the machine also ran the last part of the release run of Sec. 1 (three simulations), so up to thirteen simulations shared the eight cores, and the wall time of the runs of that hour exceeds their CPU time by up to about 1.6 times. For scale, a single run of the slow passband deck with the earlier 27.1 us record took 1373 CPU-seconds, and the slow wakeup deck 1386 CPU-seconds.
 
 | bench | runs | minutes | longest run |
 |---|---|---|---|
-| passband | 3 | 65.7 | 22.7 (typical) |
-| stopband | 3 | 64.3 | 22.1 (typical) |
-| model_agreement | 3 | 62 | 21 (typical, slow) |
-| wakeup | 3 | 56.0 (slow stopped at 5.19 us) | 19.7 (typical) |
-| stability | 6 | 47.4 | 8.3 (slow, -40 C) |
-| clockgen | 13 | 41.8 | 3.5 |
-| thd | 1 | 21.3 | 21.3 |
-| settling | 2 | 18.3 | 10.1 |
-| noise | 3 | 17.9 | 6.1 |
-| supply_ramps | 40 | 14.0 | 0.5 |
-| wakeup_toggle | 1 | 12.5 (stopped at 3.94 us) | 12.5 |
-| startup | 23 | 11.7 | 0.6 |
-| model_ripple | 20 | 9 | 0.5 |
-| powerdown | 1 | 7.9 | 7.9 |
-| levelshift_delay | 40 | 4.0 | 0.2 |
+| wakeup | 3 | 111.0 | 40.5 (slow) |
+| passband | 3 | 107.3 | 37.3 (slow) |
+| stopband | 3 | 105.4 | 36.6 (slow) |
+| model_agreement | 3 | 70.3 | 24.2 (slow) |
+| stability | 6 | 55.4 | 10.7 (typical, -40 C) |
+| clockgen | 13 | 37.3 | 3.3 (slow) |
+| settling | 2 | 33.7 | 18.0 (slow, -40 C) |
+| noise | 3 | 29.0 | 10.0 (typical) |
+| wakeup_toggle | 1 | 28.5 | 28.5 |
+| thd | 1 | 27.9 | 27.9 |
+| supply_ramps | 40 | 16.8 | 0.6 |
+| powerdown | 1 | 14.7 | 14.7 |
+| model_ripple | 20 | 14.0 | 0.8 |
+| startup | 23 | 12.3 | 0.8 |
+| levelshift_delay | 40 | 5.2 | 0.2 |
+| flow | 1 | 2.0 | 2.0 |
+| settling, signoff/integrator.toml, extracted | 2 | 93.4 | 49.1 (slow, -40 C) |
 
-The sum is about 440 minutes for signoff/araleap.toml, to which the two extracted settling runs of signoff/integrator.toml add about 50 minutes on their own two cores. The whole-filter transients use gear integration, which takes about twice the CPU time of the trapezoidal integration that they used before it stopped at slow, and the wake-up decks with the sequencer's standard cells take about twice the time of those with its RTL. The clean-clone run took 5014 s of wall time (83.6 minutes, as .ci/run prints it), with the two configurations side by side and, for part of the run, up to five other simulations sharing the machine. That is over the specification's aim of 30 minutes. The nine whole-filter transients of the three corners (passband, stopband, model_agreement) alone take about 190 CPU-minutes.
+The runs of signoff/araleap.toml sum to about 670 minutes of wall time and those of signoff/integrator.toml to 93, inflated by the shared first hour. The clean-clone run took 5916 s of wall time (98.6 minutes, as .ci/run prints it), against 5014 s for the previous one, which shared the machine with up to five other simulations for part of its run. Either is about three times the specification's aim of 30 minutes. The whole-filter transients with gear integration dominate: nine of passband, stopband and model_agreement, three wake-up decks with the sequencer's standard cells, thd and wakeup_toggle.
 
+The changes below cut the CPU time after the previous clean-clone run, each with the check that its figures stand:
+
+| change | effect on the figures | CPU time |
+|---|---|---|
+| passband, stopband and model_agreement stop at 21.1 us and read 11.1 to 21.1 us, not 17.1 to 27.1 us | gain 0.001 dB, attenuation 0.12 to 0.14 dB (doc/notes/tolerance_of_whole_filter_figures.rst) | 22 % less simulated time on nine transients |
+| clockgen steps at most 1 ns, not 0.2 ns | every timing figure equal to four digits at fast | 159 s against 208 s a run |
+| stability takes its operating point from a 15 us transient, not 30 us | margins at typical and 85 C moved by at most 0.11 deg, and every margin of the sign-off run by at most 0.09 deg | not measured alone; copies with 5 us and 30 us, run side by side, took 164 s and 477 s |
+| signoff/araleap.toml runs on every core beside signoff/integrator.toml | none | no core idles after the integrator's runs |
+
+Three more trials saved nothing and were not kept. Trapezoidal integration, at half the CPU time of gear, still stopped the slow passband deck at 71 ns, and at 1.13 us with the 200 Ohm clock. A step limit of 10 ns instead of 5 ns on the slow passband deck took 1349 CPU-seconds against 1373 and moved the gain by 0.005 dB, and one of 20 ns stopped at 3.94 us. With a 5 us transient for the operating point, the stability deck found no margin in any case.
 
 ## 5 Layout of the repository
 
