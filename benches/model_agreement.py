@@ -14,14 +14,11 @@ from araleap import leapfrog, measure, model  # noqa: E402
 TONE_HZ = 300e3
 EDGE_HZ = 580e3
 
-# record of 80 clock periods, as the passband bench
-RECORD_S = (11.1e-6, 21.1e-6)
-
 
 def transistor_gain_db(folder, vdd):
     try:
         waves = measure.read_waveforms(folder / "samples.txt")
-        output, source, rate = measure.record(waves, *RECORD_S, threshold=vdd / 2)
+        output, source, rate = measure.record(waves, *measure.FILTER_RECORD_S, threshold=vdd / 2)
         return measure.gain_db(output, source, rate, TONE_HZ)
     except measure.MeasureError as error:
         raise model.ModelError(f"transistor run: {error}") from None

@@ -11,13 +11,12 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
 from araleap import measure, wakeup  # noqa: E402
 
-# records of 80 clock periods, from 8.7 us after release
 # THD reads harmonics near -100 dBc, so its record starts 6 us later, when the
 # filter's start transient has decayed below them
-RECORD = {
-    "passband": ["--start", "11.1e-6", "--stop", "21.1e-6"],
-    "stopband": ["--start", "11.1e-6", "--stop", "21.1e-6"],
-    "thd":      ["--start", "17.1e-6", "--stop", "27.1e-6"],
+RECORD_S = {
+    "passband": measure.FILTER_RECORD_S,
+    "stopband": measure.FILTER_RECORD_S,
+    "thd":      (17.1e-6, 27.1e-6),
 }
 
 FIGURES = {
@@ -56,8 +55,10 @@ def main(bench):
         return 1
     threshold = ["--threshold", str(float(os.environ["SIGNOFF_VDD"]) / 2)]
     status = 0
+    start, stop = RECORD_S[bench]
+    record = ["--start", repr(start), "--stop", repr(stop)]
     for request in FIGURES[bench]:
-        status |= measure.main(request + RECORD[bench] + threshold)
+        status |= measure.main(request + record + threshold)
     return status
 
 

@@ -11,6 +11,11 @@ import sys
 import numpy as np
 
 
+# 80 clock periods from 8.7 us after release, read by passband, stopband and
+# model_agreement; the decks stop at its end
+FILTER_RECORD_S = (11.1e-6, 21.1e-6)
+
+
 class MeasureError(Exception):
     pass
 
