@@ -55,17 +55,14 @@ rclock   clock_b clk 50
 xclock clk en rst_in pre_in p1 p1b p2 p2b p1e p2e rst rstb pre preb clkd dvdd avdd avss clockgen
 cclkd clkd 0 20f
 
-* estimated wire loads of the phase lines, summing nodes and outputs
+* estimated wire loads of the phase lines; the summing nodes and outputs carry
+* the wires of the extracted integrator
 cwp1  p1   avss 200f
 cwp1b p1b  avss 200f
 cwp2  p2   avss 200f
 cwp2b p2b  avss 200f
 cwp1e p1e  avss 150f
 cwp2e p2e  avss 150f
-cwvgp vgp  avss 20f
-cwvgn vgn  avss 20f
-cwop  outp avss 40f
-cwon  outn avss 40f
 
 * ------------------------------------------------------------------------------
 * Bias

@@ -62,29 +62,8 @@ cwp2b p2b avss 200f
 cwp1e p1e avss 150f
 cwp2e p2e avss 150f
 
-* estimated wire loads of the summing nodes and outputs, which an extracted
-* integrator carries itself (wire=0)
-.param wire=1
-cwvg1p vg1p avss {20f*wire}
-cwvg1n vg1n avss {20f*wire}
-cwo1p o1p avss {40f*wire}
-cwo1n o1n avss {40f*wire}
-cwvg2p vg2p avss {20f*wire}
-cwvg2n vg2n avss {20f*wire}
-cwo2p o2p avss {40f*wire}
-cwo2n o2n avss {40f*wire}
-cwvg3p vg3p avss {20f*wire}
-cwvg3n vg3n avss {20f*wire}
-cwo3p o3p avss {40f*wire}
-cwo3n o3n avss {40f*wire}
-cwvg4p vg4p avss {20f*wire}
-cwvg4n vg4n avss {20f*wire}
-cwo4p o4p avss {40f*wire}
-cwo4n o4n avss {40f*wire}
-cwvg5p vg5p avss {20f*wire}
-cwvg5n vg5n avss {20f*wire}
-cwo5p o5p avss {40f*wire}
-cwo5n o5n avss {40f*wire}
+* The summing nodes and outputs carry no estimated load: signoff simulates the
+* extracted integrator, whose netlist holds the wires of the drawn cell.
 
 * ------------------------------------------------------------------------------
 * Bias and VCM

@@ -106,31 +106,6 @@ xc52n b52n a52n avss cap5_damping
 xc53p vg5p o3p avss cap5_couple3
 xc53n vg5n o3n avss cap5_couple3
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads of the integrators' summing nodes and outputs
-* ------------------------------------------------------------------------------
-* The integrator's schematic holds none, since its drawn layout is matched
-* against it. These stand in until the whole filter simulates the extracted cell.
-cwvg1p vg1p avss 20f
-cwvg1n vg1n avss 20f
-cwo1p o1p avss 40f
-cwo1n o1n avss 40f
-cwvg2p vg2p avss 20f
-cwvg2n vg2n avss 20f
-cwo2p o2p avss 40f
-cwo2n o2n avss 40f
-cwvg3p vg3p avss 20f
-cwvg3n vg3n avss 20f
-cwo3p o3p avss 40f
-cwo3n o3n avss 40f
-cwvg4p vg4p avss 20f
-cwvg4n vg4n avss 20f
-cwo4p o4p avss 40f
-cwo4n o4n avss 40f
-cwvg5p vg5p avss 20f
-cwvg5n vg5n avss 20f
-cwo5p outp avss 40f
-cwo5n outn avss 40f
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads of the clock input and the phase lines
