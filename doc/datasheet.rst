@@ -107,11 +107,11 @@ The filter is specified under the conditions below. The corners of verification 
      - low until both supplies are in range
      -
 
-Note that the whole-filter testbenches so far have driven the input pins about 0 V and not about VCM. Their sources carry VCM only as a DC value, which ngspice uses for an operating point and not in a transient started from zero. The input common mode of the table is therefore not yet covered by a run.
+The whole-filter benches drive the input pins about AVDD/2, the VCM of the divider: the source's common mode ramps with AVDD.
 
 The outputs change in phase 2 and are settled again at the end of phase 1. Stage 5's settling and differential phase margin are simulated with the 1 pF load. Its common-mode phase margin was read in later runs (Sec. 4).
 
-The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband. Stage 1 samples its two input plates half a period apart, which attenuates a 7.7 MHz tone by about 21 dB at its 300 kHz alias (stopband bench, -21.0 dB at typical in run A of Sec. 4) and a tone near 16 MHz hardly at all. The stage ahead of the filter must give the 36 dB itself.
+The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband. Stage 1 samples its two input plates half a period apart, which attenuates a 7.7 MHz tone by about 21 dB at its 300 kHz alias (stopband bench, -20.8 dB at typical in run A of Sec. 4) and a tone near 16 MHz hardly at all. The stage ahead of the filter must give the 36 dB itself.
 
 EN is asynchronous and may rise at any phase of CLK. It must stay low until AVDD and DVDD are both in range. Without DVDD the level shifters rest in power-down, so AVDD alone draws only leakage. EN may fall during the wake-up count, and the count then restarts from the next rise.
 
@@ -127,14 +127,11 @@ The figures below come from the runs listed in this table. Every run simulated t
      - What was run
      - View
    * - A
-     - ``.ci/run`` on a clean clone of commit 3013297 (2026-12-24), both sign-off configurations
-     - schematic with junction areas and estimated wire loads; model rows on the model
+     - ``.ci/run`` on a clean clone of commit 649e8fc (2026-12-24), both sign-off configurations
+     - extracted integrator; bias, clock generator and level shifters schematic with junction areas and estimated wire loads; model rows on the model
    * - B
-     - ``signoff sim`` of single benches while the design was changed
+     - ``.ci/run`` on a clean clone of commit 3013297, with the schematic integrator
      - schematic
-   * - C
-     - ``signoff sim`` of single benches with the drawn integrator
-     - extracted integrator, other blocks schematic
    * - D
      - response sweep of Sec. 5, ``signoff sim`` of benches/response.sp at typical
      - schematic
@@ -159,26 +156,20 @@ The table gives every row of the specification with its limit and its figure at 
      - View and run
    * - Gain at 300 kHz, 100 mVpp
      - 0 +/- 0.5 dB
-     - 0.018 dB
-     - 0.023 dB
      - 0.015 dB
-     - schematic, A
-   * - Attenuation at 1.2 MHz below passband, extracted integrator
+     - 0.020 dB
+     - 0.013 dB
+     - extracted, A
+   * - Attenuation at 1.2 MHz below passband
      - at least 36 dB
-     - not run
-     - 56.32 dB
-     - 57.0 dB
-     - extracted, C, input common mode at 0 V
-   * - Same, schematic
-     -
      - 56.94 dB
-     - 56.63 dB
-     - 57.24 dB
-     - schematic, A
+     - 56.42 dB
+     - 57.31 dB
+     - extracted, A
    * - Passband ripple, 20 to 580 kHz, capacitor mismatch
      - at most 0.5 dB, slow
      -
-     - 0.201 to 0.217 dB over 20 samples
+     - 0.198 to 0.215 dB over 20 samples
      -
      - model, A
    * - Integrator settling error, 400 mVpp step, -40 C and 85 C
@@ -187,54 +178,54 @@ The table gives every row of the specification with its limit and its figure at 
      - 0.112 %, 0.117 % (not met)
      -
      - extracted, A
-   * - Same, schematic
+   * - Same, schematic integrator
      -
      -
      - 0.014 %, 0.008 %
      -
-     - schematic, A
+     - schematic, B
    * - Release after EN
      - at most 3 us
      - 2.503 us
      - 2.503 us
      - 2.502 us
-     - schematic, A
+     - extracted, A
    * - Output common mode at release
      - at most 10 mV
-     - 3.37 mV
-     - 5.09 mV
-     - 1.61 mV
-     - schematic, A
+     - 5.02 mV
+     - 7.55 mV
+     - 2.57 mV
+     - extracted, A
    * - Bias current at release
      - at most 1 %
-     - 4e-6 %
-     - 7e-6 %
-     - 1e-6 %
-     - schematic, A
+     - 2e-5 %
+     - 4e-5 %
+     - 1e-5 %
+     - extracted, A
    * - Active power
      - at most 18 mW, typical
-     - 14.50 mW
-     - (9.85 mW)
-     - (21.39 mW)
-     - schematic, A
+     - 14.58 mW
+     - (9.92 mW)
+     - (21.48 mW)
+     - extracted, A
    * - Power-down supply current, sequencer cells included
      - at most 2 uA, fast
      -
      -
-     - 0.381 uA
-     - schematic, A
+     - 0.376 uA
+     - extracted, A
    * - Differential phase margin, -40 C and 85 C
      - at least 45 deg
-     - 71.6, 69.8 deg
-     - 73.7, 72.7 deg
-     - 69.2, 66.8 deg
-     - schematic, A
+     - 62.6, 61.5 deg
+     - 66.0, 65.5 deg
+     - 58.8, 57.4 deg
+     - extracted, A
    * - Common-mode phase margin, -40 C and 85 C
      - at least 45 deg
-     - 70.5, 69.3 deg
-     - 72.8, 71.7 deg
-     - 67.9, 66.5 deg
-     - schematic, A
+     - 66.2, 65.2 deg
+     - 67.9, 67.1 deg
+     - 64.2, 63.0 deg
+     - extracted, A
    * - Bias start-up to 1 %
      - at most 2 us
      - 0.125 us
@@ -243,10 +234,10 @@ The table gives every row of the specification with its limit and its figure at 
      - schematic, A
    * - Model against transistors, gain at 300 kHz
      - at most 0.3 dB
-     - 0.008 dB
-     - 0.014 dB
-     - 0.005 dB
-     - model and schematic, A
+     - 0.007 dB
+     - 0.012 dB
+     - 0.007 dB
+     - model and extracted, A
    * - Sequencer bench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
@@ -261,18 +252,18 @@ The table gives every row of the specification with its limit and its figure at 
      - routed netlist, A
    * - In-band output noise (stretch, estimate from .noise)
      - at most 300 uVrms
-     - 186 uVrms
-     - 155 uVrms
-     - 217 uVrms
-     - schematic, A
+     - 188 uVrms
+     - 156 uVrms
+     - 219 uVrms
+     - extracted, A
    * - THD, 400 mVpp at 100 kHz (stretch)
      - at most -50 dB, typical
-     - -98.4 dB
+     - -95.7 dB
      -
      -
-     - schematic, A
+     - extracted, A
 
-Figures in parentheses lie at corners that the row does not hold. The settling row is not met on the extracted integrator, so the whole filter still simulates the schematic integrator, and the attenuation row has extracted figures from single runs (C), made with the earlier record from 17.1 us and before the bench's input common mode was corrected.
+Figures in parentheses lie at corners that the row does not hold. The settling row is not met on the extracted integrator and stays on the pending list; every other row is met with the extracted integrator in the whole filter.
 
 5 Frequency response
 ====================
@@ -376,11 +367,11 @@ Run E is one ``signoff sim signoff/araleap.toml wakeup --corner tt`` on the sche
 7 Power-down
 ============
 
-While EN is low every current source is off, the VCM divider is open, the clock is gated at the input of the clock generator and READY is low. The outputs and the integrator nodes float. The bench holds EN high in operation, drops it mid-count and again after filtering, and reads each supply's current after the floating nodes have settled. The supply current at the fast corner and 85 C is 0.381 uA (run A), with the sequencer's standard cells at transistor level, which draw about 0.37 uA of it.
+While EN is low every current source is off, the VCM divider is open, the clock is gated at the input of the clock generator and READY is low. The outputs and the integrator nodes float. The bench holds EN high in operation, drops it mid-count and again after filtering, and reads each supply's current after the floating nodes have settled. The supply current at the fast corner and 85 C is 0.376 uA (run A), with the sequencer's standard cells at transistor level, which draw about 0.37 uA of it.
 
 8 Noise and distortion
 ======================
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The in-band output noise is therefore an estimate. Each phase's network is analysed with .noise, and the two are combined as a sampled estimate. The estimate is 186 uVrms at typical, 155 uVrms at slow and 217 uVrms at fast (run A), against the stretch limit of 300 uVrms.
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The in-band output noise is therefore an estimate. Each phase's network is analysed with .noise, and the two are combined as a sampled estimate. The estimate is 188 uVrms at typical, 156 uVrms at slow and 219 uVrms at fast (run A), against the stretch limit of 300 uVrms.
 
-The total harmonic distortion of a 400 mVpp tone at 100 kHz is -98.4 dB at typical (run A). Its harmonics lie near -100 dBc, where the simulator's own error is of the same size, and halving reltol moved the figure by 0.7 dB.
+The total harmonic distortion of a 400 mVpp tone at 100 kHz is -95.7 dB at typical (run A). Its harmonics lie near -100 dBc, where the simulator's own error is of the same size, and halving reltol moved the figure by 0.7 dB.

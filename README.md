@@ -17,37 +17,38 @@ The filter simulates a doubly terminated LC ladder with 10 % reflection (0.044 d
 
 ## 1 Results
 
-The table below holds the figures of the specification's rows from a sign-off run of this design on a clean clone (`.ci/run` of commit 3013297, 2026-12-24), on the schematic with junction areas and estimated wire loads unless a row says otherwise.
+The table below holds the figures of the specification's rows from a sign-off run of this design on a clean clone (`.ci/run` of commit 649e8fc, 2026-12-24). Every deck with an integrator simulates its extracted netlist (Magic's capacitance with coupling, from layout/integrator.py); the bias cell, clock generator, level shifters and capacitor arrays are schematic with junction areas and estimated wire loads, and the sequencer runs as standard cells in the wake-up and power-down decks. A row that says "schematic" comes from the earlier run of commit 3013297 with the schematic integrator.
 
 | row | limit | typical | slow | fast | bench, view |
 |---|---|---|---|---|---|
-| gain at 300 kHz, 100 mVpp | 0 +/- 0.5 dB | 0.018 dB | 0.023 dB | 0.015 dB | passband, schematic |
-| attenuation at 1.2 MHz below 200 kHz | at least 36 dB | 56.94 dB | 56.63 dB | 57.24 dB | stopband, schematic |
-| same, extracted integrator | at least 36 dB | not run | 56.32 dB | 57.0 dB | stopband, one `signoff sim` each, earlier record and input common mode at 0 V |
-| 7.7 MHz blocker at its 300 kHz alias | recorded | -20.96 dB | -20.49 dB | -21.44 dB | stopband, schematic |
-| passband ripple, 20 to 580 kHz, capacitor mismatch | at most 0.5 dB, slow | | 0.201 to 0.217 dB (20 samples) | | model_ripple, model |
-| model against transistors at 300 kHz | at most 0.3 dB | 0.008 dB | 0.014 dB | 0.005 dB | model_agreement, model and schematic |
-| release after EN | at most 3 us | 2.503 us | 2.503 us | 2.502 us | wakeup, schematic, sequencer in cells |
-| output common mode at release | at most 10 mV | 3.37 mV | 5.09 mV | 1.61 mV | wakeup |
-| bias current at release | at most 1 % | 4e-6 % | 7e-6 % | 1e-6 % | wakeup |
-| release, common mode and bias after EN fell mid-count | 3 us, 10 mV, 1 %, slow | | 2.503 us, 5.10 mV, 7e-6 % | | wakeup_toggle |
-| active power | at most 18 mW, typical | 14.50 mW | (9.85 mW) | (21.39 mW) | passband |
-| power-down current, sequencer cells included | at most 2 uA, fast | | | 0.381 uA | powerdown |
-| settling error, stage 1 and stage 5, -40 C and 85 C | at most 0.1 %, slow | | 0.0141 %, 0.0084 % | | settling, schematic |
-| same, extracted integrator | at most 0.1 %, slow | | 0.112 %, 0.117 % (not met) | | settling in signoff/integrator.toml |
-| differential phase margin, -40 C and 85 C | at least 45 deg | 71.6, 69.8 deg | 73.7, 72.7 deg | 69.2, 66.8 deg | stability |
-| common-mode phase margin, -40 C and 85 C | at least 45 deg | 70.5, 69.3 deg | 72.8, 71.7 deg | 67.9, 66.5 deg | stability |
+| gain at 300 kHz, 100 mVpp | 0 +/- 0.5 dB | 0.015 dB | 0.020 dB | 0.013 dB | passband, extracted |
+| attenuation at 1.2 MHz below 200 kHz | at least 36 dB | 56.94 dB | 56.42 dB | 57.31 dB | stopband, extracted |
+| 7.7 MHz blocker at its 300 kHz alias | recorded | -20.80 dB | -20.30 dB | -21.31 dB | stopband, extracted |
+| passband ripple, 20 to 580 kHz, capacitor mismatch | at most 0.5 dB, slow | | 0.198 to 0.215 dB (20 samples) | | model_ripple, model with parameters from the extracted integrator |
+| model against transistors at 300 kHz | at most 0.3 dB | 0.007 dB | 0.012 dB | 0.007 dB | model_agreement, model and extracted |
+| release after EN | at most 3 us | 2.503 us | 2.503 us | 2.502 us | wakeup, extracted, sequencer in cells |
+| output common mode at release | at most 10 mV | 5.02 mV | 7.55 mV | 2.57 mV | wakeup |
+| bias current at release | at most 1 % | 2e-5 % | 4e-5 % | 1e-5 % | wakeup |
+| release, common mode and bias after EN fell mid-count | 3 us, 10 mV, 1 %, slow | | 2.503 us, 7.55 mV, 4e-5 % | | wakeup_toggle |
+| active power | at most 18 mW, typical | 14.58 mW | (9.92 mW) | (21.48 mW) | passband |
+| power-down current, sequencer cells included | at most 2 uA, fast | | | 0.376 uA | powerdown |
+| settling error, stage 1 and stage 5, -40 C and 85 C | at most 0.1 %, slow | | 0.112 %, 0.117 % (not met) | | settling, extracted, in both configurations |
+| same, schematic integrator | at most 0.1 %, slow | | 0.0141 %, 0.0084 % | | settling, schematic (3013297) |
+| differential phase margin, -40 C and 85 C | at least 45 deg | 62.6, 61.5 deg | 66.0, 65.5 deg | 58.8, 57.4 deg | stability |
+| common-mode phase margin, -40 C and 85 C | at least 45 deg | 66.2, 65.2 deg | 67.9, 67.1 deg | 64.2, 63.0 deg | stability |
 | bias start-up to 1 % | at most 2 us | 0.125 us | 0.134 us | 0.118 us | startup |
-| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -98.4 dB | | | thd |
-| in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 186 uVrms | 155 uVrms | 217 uVrms | noise |
+| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -95.7 dB | | | thd |
+| in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 188 uVrms | 156 uVrms | 219 uVrms | noise |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow |
 
 Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.3 ns wide, non-overlap gap 2.42 to 3.16 ns (2.40 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples.
 
-The integrator is drawn (layout/integrator.py) and judged in signoff/integrator.toml: DRC and LVS pass, and its extracted settling misses the row, so the whole filter still simulates the schematic integrator. The reltol halving of each whole-filter figure is in doc/notes/tolerance_of_whole_filter_figures.rst. The rows not yet met and the parts not yet built are listed in signoff/pending, which CI prints.
+Against the schematic integrator (run of 3013297), the extracted cell moved the gain by at most 0.008 dB and the attenuation by at most 0.21 dB, raised the output common mode at release from 5.09 to 7.55 mV at slow (the design target of 5 mV is missed at slow and typical; the limit is 10 mV) and lowered the differential phase margins by 7 to 11 deg and the common-mode margins by 3 to 5 deg, all still above 57 deg.
 
-`signoff run signoff/araleap.toml --release` was run once, on a clone of commit e8c0bfd built with `make all`, with three parallel runs on a machine shared with other simulations. Its verdict was SIGNOFF PASS: spec 33 of 33 items and faults 3 of 3 passed, in 13448 s of wall time. That commit differs from this one in the record lengths and step limits of Sec. 4 and in the pin capacitance of the wake-up decks. The release covers the filter's configuration alone. signoff/integrator.toml, whose extracted settling stays open, was not run with --release.
+The integrator is drawn (layout/integrator.py) and judged in signoff/integrator.toml: DRC, LVS and extraction pass. Its settling row misses on the extracted cell (0.112 % and 0.117 %) in both configurations, after five drawn attempts (doc/notes/integrator_coupling_settling.rst), so both verdicts are SIGNOFF OPEN with the row on signoff/pending. The reltol halving of each whole-filter figure is in doc/notes/tolerance_of_whole_filter_figures.rst; it was made on the schematic integrator and not repeated on the extracted one. The rows not yet met are listed in signoff/pending, which CI prints.
+
+`signoff run signoff/araleap.toml --release` was run once, on a clone of commit e8c0bfd built with `make all`, with three parallel runs on a machine shared with other simulations. Its verdict was SIGNOFF PASS: spec 33 of 33 items and faults 3 of 3 passed, in 13448 s of wall time. That commit simulated the schematic integrator with estimated wire loads; with the extracted integrator the settling row is open, so a release run cannot pass and was not repeated. signoff/integrator.toml was not run with --release.
 
 ### 1.1 Records outside CI
 
@@ -117,31 +118,31 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 
 ## 4 Simulation time
 
-The table below gives the wall time of each bench in the clean-clone sign-off run of Sec. 1, summed over its runs. Each run is one ngspice process on one thread. For the first hour the machine also ran the last part of the release run of Sec. 1 (three simulations), so up to thirteen simulations shared the eight cores, and the wall time of the runs of that hour exceeds their CPU time by up to about 1.6 times. For scale, a single run of the slow passband deck with the earlier 27.1 us record took 1373 CPU-seconds, and the slow wakeup deck 1386 CPU-seconds.
+The table below gives the wall time of each bench in the clean-clone sign-off run of Sec. 1 (commit 649e8fc), summed over its runs. Each run is one ngspice process on one thread, and the machine ran nothing else, so up to ten simulations shared its eight cores.
 
 | bench | runs | minutes | longest run |
 |---|---|---|---|
-| wakeup | 3 | 111.0 | 40.5 (slow) |
-| passband | 3 | 107.3 | 37.3 (slow) |
-| stopband | 3 | 105.4 | 36.6 (slow) |
-| model_agreement | 3 | 70.3 | 24.2 (slow) |
-| stability | 6 | 55.4 | 10.7 (typical, -40 C) |
-| clockgen | 13 | 37.3 | 3.3 (slow) |
-| settling | 2 | 33.7 | 18.0 (slow, -40 C) |
-| noise | 3 | 29.0 | 10.0 (typical) |
-| wakeup_toggle | 1 | 28.5 | 28.5 |
-| thd | 1 | 27.9 | 27.9 |
-| supply_ramps | 40 | 16.8 | 0.6 |
-| powerdown | 1 | 14.7 | 14.7 |
-| model_ripple | 20 | 14.0 | 0.8 |
-| startup | 23 | 12.3 | 0.8 |
-| levelshift_delay | 40 | 5.2 | 0.2 |
-| flow | 1 | 2.0 | 2.0 |
-| settling, signoff/integrator.toml, extracted | 2 | 93.4 | 49.1 (slow, -40 C) |
+| stopband | 3 | 164.0 | 55.7 (typical) |
+| passband | 3 | 163.4 | 55.3 (slow) |
+| wakeup | 3 | 141.3 | 49.6 (slow) |
+| stability | 6 | 138.0 | 24.7 (slow, -40 C) |
+| model_agreement | 3 | 137.9 | 47.5 (slow) |
+| noise | 3 | 73.0 | 24.6 (slow) |
+| settling | 2 | 67.1 | 35.1 (slow, -40 C) |
+| thd | 1 | 54.5 | 54.5 |
+| wakeup_toggle | 1 | 47.5 | 47.5 |
+| clockgen | 13 | 35.3 | 3.1 (fast, sample 2) |
+| model_ripple | 20 | 20.6 | 1.2 |
+| powerdown | 1 | 18.4 | 18.4 |
+| supply_ramps | 40 | 15.9 | 0.6 |
+| startup | 23 | 11.3 | 0.6 |
+| levelshift_delay | 40 | 5.0 | 0.2 |
+| flow | 1 | 1.3 | 1.3 |
+| settling, signoff/integrator.toml, extracted | 2 | 72.9 | 38.9 (slow, -40 C) |
 
-The runs of signoff/araleap.toml sum to about 670 minutes of wall time and those of signoff/integrator.toml to 93, inflated by the shared first hour. The clean-clone run took 5916 s of wall time (98.6 minutes, as .ci/run prints it), against 5014 s for the previous one, which shared the machine with up to five other simulations for part of its run. Either is about three times the specification's aim of 30 minutes. The whole-filter transients with gear integration dominate: nine of passband, stopband and model_agreement, three wake-up decks with the sequencer's standard cells, thd and wakeup_toggle.
+The runs sum to about 1095 minutes of wall time for signoff/araleap.toml and 73 for signoff/integrator.toml; the process times of the whole CI run summed to 1118 CPU-minutes. The clean-clone run took 9460 s of wall time (158 minutes), against 4384 s for the last landed run on the schematic integrator: over five times the specification's aim of 30 minutes. The extracted integrator roughly doubles each run that holds it. Magic writes each finger of a transistor as a device of its own, so an integrator holds 246 transistors instead of the schematic's 98 multi-finger ones; on a 4 us copy of the slow stopband deck, the extracted cell took 453 s against 215 s, with the same number of time points (8251 against 8480 accepted) and 2.1 times the matrix load time. The whole-filter transients with gear integration dominate, and the longest single run (56 minutes) alone is nearly twice the aim.
 
-The changes below cut the CPU time after the previous clean-clone run, each with the check that its figures stand:
+The changes below were made on the schematic integrator before the run of 3013297 and cut its CPU time, each with the check that its figures stand:
 
 | change | effect on the figures | CPU time |
 |---|---|---|
