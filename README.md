@@ -27,20 +27,20 @@ The table below holds the figures of the specification's rows from a sign-off ru
 | passband ripple, 20 to 580 kHz, capacitor mismatch | at most 0.5 dB, slow | | 0.198 to 0.215 dB (20 samples) | | model_ripple, model with parameters from the extracted integrator |
 | model against transistors at 300 kHz | at most 0.3 dB | 0.007 dB | 0.012 dB | 0.007 dB | model_agreement, model and extracted |
 | release after EN | at most 3 us | 2.503 us | 2.503 us | 2.502 us | wakeup, extracted, sequencer in cells |
-| output common mode at release | at most 10 mV | 5.02 mV | 7.55 mV | 2.57 mV | wakeup |
-| bias current at release | at most 1 % | 2e-5 % | 4e-5 % | 1e-5 % | wakeup |
-| release, common mode and bias after EN fell mid-count | 3 us, 10 mV, 1 %, slow | | 2.503 us, 7.55 mV, 4e-5 % | | wakeup_toggle |
-| active power | at most 18 mW, typical | 14.58 mW | (9.92 mW) | (21.48 mW) | passband |
-| power-down current, sequencer cells included | at most 2 uA, fast | | | 0.376 uA | powerdown |
+| output common mode at release | at most 10 mV | 5.02 mV | 7.55 mV | 2.57 mV | wakeup, extracted |
+| bias current at release | at most 1 % | 2e-5 % | 4e-5 % | 1e-5 % | wakeup, extracted |
+| release, common mode and bias after EN fell mid-count | 3 us, 10 mV, 1 %, slow | | 2.503 us, 7.55 mV, 4e-5 % | | wakeup_toggle, extracted, sequencer in cells |
+| active power | at most 18 mW, typical | 14.58 mW | (9.92 mW) | (21.48 mW) | passband, extracted |
+| power-down current, sequencer cells included | at most 2 uA, fast | | | 0.376 uA | powerdown, extracted, sequencer in cells |
 | settling error, stage 1 and stage 5, -40 C and 85 C | at most 0.1 %, slow | | 0.112 %, 0.117 % (not met) | | settling, extracted, in both configurations |
 | same, schematic integrator | at most 0.1 %, slow | | 0.0141 %, 0.0084 % | | settling, schematic (3013297) |
-| differential phase margin, -40 C and 85 C | at least 45 deg | 62.6, 61.5 deg | 66.0, 65.5 deg | 58.8, 57.4 deg | stability |
-| common-mode phase margin, -40 C and 85 C | at least 45 deg | 66.2, 65.2 deg | 67.9, 67.1 deg | 64.2, 63.0 deg | stability |
-| bias start-up to 1 % | at most 2 us | 0.125 us | 0.134 us | 0.118 us | startup |
-| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -95.7 dB | | | thd |
-| in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 188 uVrms | 156 uVrms | 219 uVrms | noise |
-| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer |
-| flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow |
+| differential phase margin, -40 C and 85 C | at least 45 deg | 62.6, 61.5 deg | 66.0, 65.5 deg | 58.8, 57.4 deg | stability, extracted |
+| common-mode phase margin, -40 C and 85 C | at least 45 deg | 66.2, 65.2 deg | 67.9, 67.1 deg | 64.2, 63.0 deg | stability, extracted |
+| bias start-up to 1 % | at most 2 us | 0.125 us | 0.134 us | 0.118 us | startup, schematic bias cell |
+| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -95.7 dB | | | thd, extracted |
+| in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 188 uVrms | 156 uVrms | 219 uVrms | noise, extracted |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer, RTL in Icarus |
+| flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow, routed netlist |
 
 Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.3 ns wide, non-overlap gap 2.42 to 3.16 ns (2.40 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples.
 
