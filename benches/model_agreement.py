@@ -18,7 +18,7 @@ EDGE_HZ = 580e3
 def transistor_gain_db(folder, vdd):
     try:
         waves = measure.read_waveforms(folder / "samples.txt")
-        output, source, rate = measure.record(waves, *measure.FILTER_RECORD_S, threshold=vdd / 2)
+        output, source, rate = measure.record(waves, *measure.GAIN_RECORD_S, threshold=vdd / 2)
         return measure.gain_db(output, source, rate, TONE_HZ)
     except measure.MeasureError as error:
         raise model.ModelError(f"transistor run: {error}") from None

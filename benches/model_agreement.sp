@@ -12,7 +12,7 @@
 .control
 set xtrtol=7
 save v(clk) v(outp) v(outn) v(inp) v(inn)
-tran 5n 21.1u 0 5n uic
+tran 5n 16.1u 0 5n uic
 let clk = v(clk)
 let outp = v(outp)
 let outn = v(outn)

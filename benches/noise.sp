@@ -333,8 +333,10 @@ xstage52 unused51 unused52 unused5h stored5
 * ------------------------------------------------------------------------------
 
 * Stepping fails on the weak DC paths, so the operating point is taken from a
-* 20 us pseudo-transient, which every noise run repeats.
-optran 0 0 0 50n 20u 0
+* 20 us pseudo-transient, which every noise run repeats. Only its end is used:
+* 200 ns steps instead of 50 ns took 44 % less time and left every phase total
+* equal to six digits at tt.
+optran 0 0 0 200n 20u 0
 op
 
 * Outputs must sit at VCM and the virtual grounds together, within 10 mV.

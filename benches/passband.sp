@@ -13,9 +13,9 @@
 .control
 set xtrtol=7
 save v(clk) v(outp) v(outn) v(inp) v(inn) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
-tran 5n 21.1u 0 5n uic
+tran 5n 16.1u 0 5n uic
 let supply_w = -(v(avdd) * i(vavdd) + v(dvdd) * i(vdvdd))
-meas tran average_w avg supply_w from=11.1u to=21.1u
+meas tran average_w avg supply_w from=6.1u to=16.1u
 let power_mw = 1e3 * average_w
 print power_mw
 let clk = v(clk)

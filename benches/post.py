@@ -11,11 +11,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
 from araleap import measure, wakeup  # noqa: E402
 
-# THD reads harmonics near -100 dBc, so its record starts 6 us later, when the
-# filter's start transient has decayed below them
+# THD reads harmonics near -100 dBc, so its record starts 6 us after the
+# stopband's, when the filter's start transient has decayed below them
 RECORD_S = {
-    "passband": measure.FILTER_RECORD_S,
-    "stopband": measure.FILTER_RECORD_S,
+    "passband": measure.GAIN_RECORD_S,
+    "stopband": measure.STOPBAND_RECORD_S,
     "thd":      (17.1e-6, 27.1e-6),
 }
 
@@ -25,7 +25,7 @@ FIGURES = {
     ],
     "stopband": [
         ["attenuation", "--tone", "200e3", "--second", "1.2e6", "--name", "attenuation_db"],
-        ["gain", "--tone", "7.7e6", "--name", "alias_db"],
+        ["gain", "--tone", "7.6e6", "--name", "alias_db"],
     ],
     "thd": [
         ["thd", "--tone", "100e3", "--name", "thd_db"],

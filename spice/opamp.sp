@@ -29,20 +29,20 @@ xmn_brs    brs    avdd   avss   avss  sg13_hv_nmos w=2u    l=0.45u ng=1   $ copy
 * Input stage
 * ------------------------------------------------------------------------------
 xmp_tail   tail   ibias  avdd   avdd  sg13_hv_pmos w=16u   l=1u    ng=4   $ 80 uA, four units
-xm1        foldp  inp    tail   tail  sg13_hv_pmos w=80u   l=0.5u  ng=8   $ gm for 60 MHz with 0.8 pF
-xm2        foldn  inn    tail   tail  sg13_hv_pmos w=80u   l=0.5u  ng=8   $ gm for 60 MHz with 0.8 pF
+xm1        foldp  inp    tail   tail  sg13_hv_pmos w=80u   l=0.5u  ng=4   $ gm for 60 MHz with 0.8 pF; 20 um fingers, one per centroid unit
+xm2        foldn  inn    tail   tail  sg13_hv_pmos w=80u   l=0.5u  ng=4   $ gm for 60 MHz with 0.8 pF; 20 um fingers, one per centroid unit
 
 * folding sinks and cascodes
 xmn_sp     foldp  nbias  avss   avss  sg13_hv_nmos w=48u   l=2u    ng=4   $ 80 uA, four units
 xmn_sn     foldn  nbias  avss   avss  sg13_hv_nmos w=48u   l=2u    ng=4   $ 80 uA, four units
-xmn_kp     o1p    vcn    foldp  avss  sg13_hv_nmos w=20u   l=0.5u  ng=4   $ low Vgs keeps sink saturated
-xmn_kn     o1n    vcn    foldn  avss  sg13_hv_nmos w=20u   l=0.5u  ng=4   $ low Vgs keeps sink saturated
+xmn_kp     o1p    vcn    foldp  avss  sg13_hv_nmos w=20u   l=0.5u  ng=2   $ low Vgs keeps sink saturated
+xmn_kn     o1n    vcn    foldn  avss  sg13_hv_nmos w=20u   l=0.5u  ng=2   $ low Vgs keeps sink saturated
 
 * controlled loads
 xmp_lp     lp     vcm1   avdd   avdd  sg13_hv_pmos w=8u    l=1u    ng=2   $ 40 uA, two units
 xmp_ln     ln     vcm1   avdd   avdd  sg13_hv_pmos w=8u    l=1u    ng=2   $ 40 uA, two units
-xmp_kp     o1p    vcp    lp     avdd  sg13_hv_pmos w=20u   l=0.5u  ng=4   $ low Vsg keeps load saturated
-xmp_kn     o1n    vcp    ln     avdd  sg13_hv_pmos w=20u   l=0.5u  ng=4   $ low Vsg keeps load saturated
+xmp_kp     o1p    vcp    lp     avdd  sg13_hv_pmos w=20u   l=0.5u  ng=2   $ low Vsg keeps load saturated
+xmp_kn     o1n    vcp    ln     avdd  sg13_hv_pmos w=20u   l=0.5u  ng=2   $ low Vsg keeps load saturated
 
 * ------------------------------------------------------------------------------
 * Common-mode control
@@ -56,10 +56,10 @@ xmp_cm     vcm1   vcm1   avdd   avdd  sg13_hv_pmos w=4u    l=1u    ng=1   $ pmos
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-xmn_op     outp   o1p    avss   avss  sg13_hv_nmos w=48u   l=0.45u ng=8   $ gm for the second pole
-xmn_on     outn   o1n    avss   avss  sg13_hv_nmos w=48u   l=0.45u ng=8   $ gm for the second pole
-xmp_op     outp   pb2    avdd   avdd  sg13_hv_pmos w=48u   l=1u    ng=12  $ 240 uA, twelve units
-xmp_on     outn   pb2    avdd   avdd  sg13_hv_pmos w=48u   l=1u    ng=12  $ 240 uA, twelve units
+xmn_op     outp   o1p    avss   avss  sg13_hv_nmos w=48u   l=0.45u ng=4   $ gm for the second pole
+xmn_on     outn   o1n    avss   avss  sg13_hv_nmos w=48u   l=0.45u ng=4   $ gm for the second pole
+xmp_op     outp   pb2    avdd   avdd  sg13_hv_pmos w=48u   l=1u    ng=4   $ 240 uA, twelve units of width in four fingers
+xmp_on     outn   pb2    avdd   avdd  sg13_hv_pmos w=48u   l=1u    ng=4   $ 240 uA, twelve units of width in four fingers
 
 * ------------------------------------------------------------------------------
 * Miller compensation, 0.8 pF and 1.6 kOhm per side

@@ -102,4 +102,10 @@ Every figure moved by less than a tenth of its margin, so the tolerances stand. 
 Record start
 ------------
 
-The passband, stopband and model_agreement decks read a record of 80 clock periods from 11.1 to 21.1 us, 8.7 us after release, and stop there. They used to read it from 17.1 to 27.1 us. On the saved outputs of the slow passband run and of the clean-clone stopband runs, moving the record to the earlier start changed the gain at slow by 0.0010 dB (0.02452 to 0.02349 dB) and the attenuation by 0.116 dB at slow, 0.127 dB at typical and 0.139 dB at fast (56.510 to 56.626 dB at slow), against a tenth of margin of 0.047 dB and 2.05 dB. The attenuation still drifts by about 0.06 dB between records that start at 13.1 and 17.1 us, so the earlier record reads it about 0.15 dB high. The THD record keeps its start at 17.1 us, because a record from 11.1 us read -69.4 dB instead of -98.4 dB at typical: the start transient of the filter still lies above the harmonics there.
+The passband and model_agreement decks read a record of 80 clock periods from 6.1 to 16.1 us, 3.6 us after release, and stop there. The stopband deck reads 40 periods from 11.1 to 16.1 us, 8.6 us after release, with its blocker at 7.6 MHz so that all three tones have whole cycles in the record.
+
+The records first ran from 17.1 to 27.1 us, and then for all three decks from 11.1 to 21.1 us. On the saved outputs of the slow passband run and of the clean-clone stopband runs, that first move changed the gain at slow by 0.0010 dB (0.02452 to 0.02349 dB) and the attenuation by 0.116 dB at slow, 0.127 dB at typical and 0.139 dB at fast (56.510 to 56.626 dB at slow), against a tenth of margin of 0.047 dB and 2.05 dB. The attenuation still drifts by about 0.06 dB between records that start at 13.1 and 17.1 us, so the earlier record reads it about 0.15 dB high.
+
+The second move is recorded in signoff_time_with_extracted_integrator.rst. Re-read from the clean-clone samples with the extracted integrator, the gain record from 6.1 us changed the gain by at most 0.009 dB, and the 5 us stopband record changed the attenuation by at most 0.05 dB. The attenuation was not moved to an earlier start, because records of 10 us from 6.1 to 8.1 us read it between 52.8 and 60.1 dB at slow against 56.4 dB, a spread larger than a tenth of its margin.
+
+The THD record keeps its start at 17.1 us, because a record from 11.1 us read -69.4 dB instead of -98.4 dB at typical: the start transient of the filter still lies above the harmonics there.

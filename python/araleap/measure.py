@@ -11,9 +11,12 @@ import sys
 import numpy as np
 
 
-# 80 clock periods from 8.7 us after release, read by passband, stopband and
-# model_agreement; the decks stop at its end
-FILTER_RECORD_S = (11.1e-6, 21.1e-6)
+# The decks stop at the record's end. The 300 kHz gain needs 80 clock periods
+# for whole cycles and is read from 3.6 us after release. The stopband tones
+# have whole cycles in 40 periods, but sit near -57 dB, where the start
+# transient still moves them, so they are read from 8.6 us after release.
+GAIN_RECORD_S     = (6.1e-6, 16.1e-6)
+STOPBAND_RECORD_S = (11.1e-6, 16.1e-6)
 
 
 class MeasureError(Exception):
