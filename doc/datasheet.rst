@@ -111,7 +111,7 @@ The whole-filter benches drive the input pins about AVDD/2, the VCM of the divid
 
 The outputs change in phase 2 and are settled again at the end of phase 1. Stage 5's settling and differential phase margin are simulated with the 1 pF load. Its common-mode phase margin was read in later runs (Sec. 4).
 
-The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband. Stage 1 samples its two input plates half a period apart, which attenuates a 7.7 MHz tone by about 21 dB at its 300 kHz alias (stopband bench, -20.8 dB at typical in run A of Sec. 4) and a tone near 16 MHz hardly at all. The stage ahead of the filter must give the 36 dB itself.
+The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband. Stage 1 samples its two input plates half a period apart, which attenuates a 7.6 MHz tone by about 19 dB at its 400 kHz alias (stopband bench, -19.4 dB at typical in run A of Sec. 4) and a tone near 16 MHz hardly at all. The stage ahead of the filter must give the 36 dB itself.
 
 EN is asynchronous and may rise at any phase of CLK. It must stay low until AVDD and DVDD are both in range. Without DVDD the level shifters rest in power-down, so AVDD alone draws only leakage. EN may fall during the wake-up count, and the count then restarts from the next rise.
 
@@ -127,7 +127,7 @@ The figures below come from the runs listed in this table. Every run simulated t
      - What was run
      - View
    * - A
-     - ``.ci/run`` on a clean clone of commit 649e8fc (2026-12-24), both sign-off configurations
+     - ``.ci/run`` on a clean clone of commit 81bba82 (2026-12-24), both sign-off configurations
      - extracted integrator; bias, clock generator and level shifters schematic with junction areas and estimated wire loads; model rows on the model
    * - B
      - ``.ci/run`` on a clean clone of commit 3013297, with the schematic integrator
@@ -156,26 +156,26 @@ The table gives every row of the specification with its limit and its figure at 
      - View and run
    * - Gain at 300 kHz, 100 mVpp
      - 0 +/- 0.5 dB
-     - 0.015 dB
-     - 0.020 dB
-     - 0.013 dB
+     - 0.010 dB
+     - 0.016 dB
+     - 0.008 dB
      - extracted, A
    * - Attenuation at 1.2 MHz below passband
      - at least 36 dB
-     - 56.94 dB
-     - 56.42 dB
-     - 57.31 dB
+     - 57.01 dB
+     - 56.31 dB
+     - 57.44 dB
      - extracted, A
    * - Passband ripple, 20 to 580 kHz, capacitor mismatch
      - at most 0.5 dB, slow
      -
-     - 0.198 to 0.215 dB over 20 samples
+     - 0.175 to 0.201 dB over 20 samples
      -
      - model, A
    * - Integrator settling error, 400 mVpp step, -40 C and 85 C
      - at most 0.1 %, slow
      -
-     - 0.112 %, 0.117 % (not met)
+     - 0.191 %, 0.182 % (not met)
      -
      - extracted, A
    * - Same, schematic integrator
@@ -192,21 +192,21 @@ The table gives every row of the specification with its limit and its figure at 
      - extracted, A
    * - Output common mode at release
      - at most 10 mV
-     - 5.02 mV
-     - 7.55 mV
-     - 2.57 mV
+     - 2.92 mV
+     - 4.85 mV
+     - 1.42 mV
      - extracted, A
    * - Bias current at release
      - at most 1 %
+     - 8e-6 %
      - 2e-5 %
-     - 4e-5 %
-     - 1e-5 %
+     - 2e-6 %
      - extracted, A
    * - Active power
      - at most 18 mW, typical
-     - 14.58 mW
-     - (9.92 mW)
-     - (21.48 mW)
+     - 14.40 mW
+     - (9.78 mW)
+     - (21.24 mW)
      - extracted, A
    * - Power-down supply current, sequencer cells included
      - at most 2 uA, fast
@@ -216,15 +216,15 @@ The table gives every row of the specification with its limit and its figure at 
      - extracted, A
    * - Differential phase margin, -40 C and 85 C
      - at least 45 deg
-     - 62.6, 61.5 deg
-     - 66.0, 65.5 deg
-     - 58.8, 57.4 deg
+     - 60.2, 60.3 deg
+     - 63.9, 64.4 deg
+     - 56.4, 56.1 deg
      - extracted, A
    * - Common-mode phase margin, -40 C and 85 C
      - at least 45 deg
-     - 66.2, 65.2 deg
-     - 67.9, 67.1 deg
-     - 64.2, 63.0 deg
+     - 65.3, 64.7 deg
+     - 67.1, 66.6 deg
+     - 63.2, 62.5 deg
      - extracted, A
    * - Bias start-up to 1 %
      - at most 2 us
@@ -234,9 +234,9 @@ The table gives every row of the specification with its limit and its figure at 
      - schematic, A
    * - Model against transistors, gain at 300 kHz
      - at most 0.3 dB
-     - 0.007 dB
-     - 0.012 dB
-     - 0.007 dB
+     - 0.006 dB
+     - 0.011 dB
+     - 0.006 dB
      - model and extracted, A
    * - Sequencer bench failures, unknown outputs after reset
      - 0, 0
@@ -252,13 +252,13 @@ The table gives every row of the specification with its limit and its figure at 
      - routed netlist, A
    * - In-band output noise (stretch, estimate from .noise)
      - at most 300 uVrms
-     - 188 uVrms
+     - 189 uVrms
      - 156 uVrms
-     - 219 uVrms
+     - 221 uVrms
      - extracted, A
    * - THD, 400 mVpp at 100 kHz (stretch)
      - at most -50 dB, typical
-     - -95.7 dB
+     - -92.2 dB
      -
      -
      - extracted, A
@@ -372,6 +372,6 @@ While EN is low every current source is off, the VCM divider is open, the clock 
 8 Noise and distortion
 ======================
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The in-band output noise is therefore an estimate. Each phase's network is analysed with .noise, and the two are combined as a sampled estimate. The estimate is 188 uVrms at typical, 156 uVrms at slow and 219 uVrms at fast (run A), against the stretch limit of 300 uVrms.
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The in-band output noise is therefore an estimate. Each phase's network is analysed with .noise, and the two are combined as a sampled estimate. The estimate is 189 uVrms at typical, 156 uVrms at slow and 221 uVrms at fast (run A), against the stretch limit of 300 uVrms.
 
-The total harmonic distortion of a 400 mVpp tone at 100 kHz is -95.7 dB at typical (run A). Its harmonics lie near -100 dBc, where the simulator's own error is of the same size, and halving reltol moved the figure by 0.7 dB.
+The total harmonic distortion of a 400 mVpp tone at 100 kHz is -92.2 dB at typical (run A). Its harmonics lie near -95 dBc, where the simulator's own error is of about the same size. Halving reltol moved the figure by 0.7 dB, in a run on the schematic integrator.

@@ -63,8 +63,8 @@ The plan was reviewed before design work against concrete cases, worked through 
    * - R9
      - A 7.7 MHz blocker folds to 300 kHz at 0 dB, as does everything within 612 kHz of a multiple of 8 MHz.
      - Filter fails its job silently
-     - The datasheet states the anti-alias attenuation that the preceding stage must give there (at least 36 dB). The stopband bench records a 7.7 MHz tone beside its figure.
-     - Stopband bench (alias_db). The blocker reads -21 dB at its alias, because stage 1 samples the input half a period apart and so nearly cancels a tone close to the clock.
+     - The datasheet states the anti-alias attenuation that the preceding stage must give there (at least 36 dB). The stopband bench records a blocker near the clock beside its figure, now at 7.6 MHz so that its 400 kHz alias has whole cycles in the bench's 5 us record.
+     - Stopband bench (alias_db). The blocker reads -21 dB at its alias at 7.7 MHz and -19 dB at 7.6 MHz, because stage 1 samples the input half a period apart and so nearly cancels a tone close to the clock.
 
 2 Cases of the second review
 ============================

@@ -16,7 +16,7 @@ Two more drawings were tried, each extracted and run with `signoff sim signoff/i
 - An avss Metal4 shield halfway between every two neighbouring columns, tied to the avss tracks that it crosses, with each channel's avss tracks drawn as long as its longest track: 0.207 % at -40 C and 0.205 % at 85 C. The couplings between the halves of each pair and other signal nets fell below 1 fF, but the Miller nodes now saw 191 fF and 169 fF to avss.
 - The same shields with the two halves of each pair (nets named ...p and ...n) in neighbouring columns of one length: 0.286 % and 0.276 %, stage 1 at the end of phase 2. The Miller nodes saw 174 fF and 177 fF to avss; stage 5 improved to 0.058 % and 0.072 %.
 
-The third drawing is kept (0.112 % and 0.117 %).
+The third drawing's placement and routing are kept. Its switches and op-amp were then redrawn with fewer, wider fingers, because Magic writes each finger as a device and the whole sign-off no longer fitted CI's time (signoff_time_with_extracted_integrator.rst). That sixth drawing settles to 0.191 % at -40 C and 0.182 % at 85 C (slow, `signoff sim signoff/araleap.toml settling`), stage 5 at the end of phase 2 and stage 1 at the end of phase 1. The best figure so far, 0.112 % and 0.117 %, belongs to the third drawing with its narrow fingers.
 
 To find which couplings matter, the extracted netlist of the third drawing (from the clean-clone sign-off run, slow, -40 C) was copied and run by hand in ngspice with the couplings of chosen pairs replaced by the mean of each coupling and its mirror image (outp with outn, vgp with vgn and so on). The settling error, signed as the output at the normal phase end less the output at the end of the long phase, in % of the step:
 

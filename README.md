@@ -17,36 +17,36 @@ The filter simulates a doubly terminated LC ladder with 10 % reflection (0.044 d
 
 ## 1 Results
 
-The table below holds the figures of the specification's rows from a sign-off run of this design on a clean clone (`.ci/run` of commit 649e8fc, 2026-12-24). Every deck with an integrator simulates its extracted netlist (Magic's capacitance with coupling, from layout/integrator.py); the bias cell, clock generator, level shifters and capacitor arrays are schematic with junction areas and estimated wire loads, and the sequencer runs as standard cells in the wake-up and power-down decks. A row that says "schematic" comes from the earlier run of commit 3013297 with the schematic integrator.
+The table below holds the figures of the specification's rows from a sign-off run of this design on a clean clone (`.ci/run` of commit 81bba82, 2026-12-24). Every deck with an integrator simulates its extracted netlist (Magic's capacitance with coupling, from layout/integrator.py); the bias cell, clock generator, level shifters and capacitor arrays are schematic with junction areas and estimated wire loads, and the sequencer runs as standard cells in the wake-up and power-down decks. A row that says "schematic" comes from the earlier run of commit 3013297 with the schematic integrator.
 
 | row | limit | typical | slow | fast | bench, view |
 |---|---|---|---|---|---|
-| gain at 300 kHz, 100 mVpp | 0 +/- 0.5 dB | 0.015 dB | 0.020 dB | 0.013 dB | passband, extracted |
-| attenuation at 1.2 MHz below 200 kHz | at least 36 dB | 56.94 dB | 56.42 dB | 57.31 dB | stopband, extracted |
-| 7.7 MHz blocker at its 300 kHz alias | recorded | -20.80 dB | -20.30 dB | -21.31 dB | stopband, extracted |
-| passband ripple, 20 to 580 kHz, capacitor mismatch | at most 0.5 dB, slow | | 0.198 to 0.215 dB (20 samples) | | model_ripple, model with parameters from the extracted integrator |
-| model against transistors at 300 kHz | at most 0.3 dB | 0.007 dB | 0.012 dB | 0.007 dB | model_agreement, model and extracted |
+| gain at 300 kHz, 100 mVpp | 0 +/- 0.5 dB | 0.010 dB | 0.016 dB | 0.008 dB | passband, extracted |
+| attenuation at 1.2 MHz below 200 kHz | at least 36 dB | 57.01 dB | 56.31 dB | 57.44 dB | stopband, extracted |
+| 7.6 MHz blocker at its 400 kHz alias | recorded | -19.36 dB | -18.98 dB | -19.75 dB | stopband, extracted |
+| passband ripple, 20 to 580 kHz, capacitor mismatch | at most 0.5 dB, slow | | 0.175 to 0.201 dB (20 samples) | | model_ripple, model with parameters from the extracted integrator |
+| model against transistors at 300 kHz | at most 0.3 dB | 0.006 dB | 0.011 dB | 0.006 dB | model_agreement, model and extracted |
 | release after EN | at most 3 us | 2.503 us | 2.503 us | 2.502 us | wakeup, extracted, sequencer in cells |
-| output common mode at release | at most 10 mV | 5.02 mV | 7.55 mV | 2.57 mV | wakeup, extracted |
-| bias current at release | at most 1 % | 2e-5 % | 4e-5 % | 1e-5 % | wakeup, extracted |
-| release, common mode and bias after EN fell mid-count | 3 us, 10 mV, 1 %, slow | | 2.503 us, 7.55 mV, 4e-5 % | | wakeup_toggle, extracted, sequencer in cells |
-| active power | at most 18 mW, typical | 14.58 mW | (9.92 mW) | (21.48 mW) | passband, extracted |
+| output common mode at release | at most 10 mV | 2.92 mV | 4.85 mV | 1.42 mV | wakeup, extracted |
+| bias current at release | at most 1 % | 8e-6 % | 2e-5 % | 2e-6 % | wakeup, extracted |
+| release, common mode and bias after EN fell mid-count | 3 us, 10 mV, 1 %, slow | | 2.503 us, 4.85 mV, 2e-5 % | | wakeup_toggle, extracted, sequencer in cells |
+| active power | at most 18 mW, typical | 14.40 mW | (9.78 mW) | (21.24 mW) | passband, extracted |
 | power-down current, sequencer cells included | at most 2 uA, fast | | | 0.376 uA | powerdown, extracted, sequencer in cells |
-| settling error, stage 1 and stage 5, -40 C and 85 C | at most 0.1 %, slow | | 0.112 %, 0.117 % (not met) | | settling, extracted, in both configurations |
+| settling error, stage 1 and stage 5, -40 C and 85 C | at most 0.1 %, slow | | 0.191 %, 0.182 % (not met) | | settling, extracted; 85 C also in signoff/integrator.toml |
 | same, schematic integrator | at most 0.1 %, slow | | 0.0141 %, 0.0084 % | | settling, schematic (3013297) |
-| differential phase margin, -40 C and 85 C | at least 45 deg | 62.6, 61.5 deg | 66.0, 65.5 deg | 58.8, 57.4 deg | stability, extracted |
-| common-mode phase margin, -40 C and 85 C | at least 45 deg | 66.2, 65.2 deg | 67.9, 67.1 deg | 64.2, 63.0 deg | stability, extracted |
+| differential phase margin, -40 C and 85 C | at least 45 deg | 60.2, 60.3 deg | 63.9, 64.4 deg | 56.4, 56.1 deg | stability, extracted |
+| common-mode phase margin, -40 C and 85 C | at least 45 deg | 65.3, 64.7 deg | 67.1, 66.6 deg | 63.2, 62.5 deg | stability, extracted |
 | bias start-up to 1 % | at most 2 us | 0.125 us | 0.134 us | 0.118 us | startup, schematic bias cell |
-| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -95.7 dB | | | thd, extracted |
-| in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 188 uVrms | 156 uVrms | 219 uVrms | noise, extracted |
+| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -92.2 dB | | | thd, extracted |
+| in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 189 uVrms | 156 uVrms | 221 uVrms | noise, extracted |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer, RTL in Icarus |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow, routed netlist |
 
 Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.3 ns wide, non-overlap gap 2.42 to 3.16 ns (2.40 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples.
 
-Against the schematic integrator (run of 3013297), the extracted cell moved the gain by at most 0.008 dB and the attenuation by at most 0.21 dB, raised the output common mode at release from 5.09 to 7.55 mV at slow (the design target of 5 mV is missed at slow and typical; the limit is 10 mV) and lowered the differential phase margins by 7 to 11 deg and the common-mode margins by 3 to 5 deg, all still above 57 deg.
+Against the schematic integrator (run of 3013297), the extracted cell and the earlier gain record together moved the gain by at most 0.008 dB, and the extracted cell moved the attenuation by at most 0.32 dB. The output common mode at release fell from 5.09 to 4.85 mV at slow, so the design target of 5 mV now holds at every corner (the limit is 10 mV). The differential phase margins fell by 8 to 13 deg and the common-mode margins by 4 to 6 deg, all still above 56 deg. Against the previous clean-clone run (649e8fc), whose integrator had narrower fingers, THD moved from -95.7 to -92.2 dB and the active power at typical from 14.58 to 14.40 mW.
 
-The integrator is drawn (layout/integrator.py) and judged in signoff/integrator.toml: DRC, LVS and extraction pass. Its settling row misses on the extracted cell (0.112 % and 0.117 %) in both configurations, after five drawn attempts (doc/notes/integrator_coupling_settling.rst), so both verdicts are SIGNOFF OPEN with the row on signoff/pending. The reltol halving of each whole-filter figure is in doc/notes/tolerance_of_whole_filter_figures.rst; it was made on the schematic integrator and not repeated on the extracted one. The rows not yet met are listed in signoff/pending, which CI prints.
+The integrator is drawn (layout/integrator.py) and judged in signoff/integrator.toml: DRC, LVS and extraction pass. Its settling row misses on the extracted cell (0.191 % at -40 C and 0.182 % at 85 C) in both configurations. Six drawings were tried (doc/notes/integrator_coupling_settling.rst); the best, 0.112 % and 0.117 %, came from the third, whose narrow fingers made the sign-off too long for CI, so both verdicts are SIGNOFF OPEN with the row on signoff/pending. The reltol halving of each whole-filter figure is in doc/notes/tolerance_of_whole_filter_figures.rst. It was made on the schematic integrator and not repeated on the extracted one. The rows not yet met are listed in signoff/pending, which CI prints.
 
 `signoff run signoff/araleap.toml --release` was run once, on a clone of commit e8c0bfd built with `make all`, with three parallel runs on a machine shared with other simulations. Its verdict was SIGNOFF PASS: spec 33 of 33 items and faults 3 of 3 passed, in 13448 s of wall time. That commit simulated the schematic integrator with estimated wire loads; with the extracted integrator the settling row is open, so a release run cannot pass and was not repeated. signoff/integrator.toml was not run with --release.
 
@@ -118,31 +118,33 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 
 ## 4 Simulation time
 
-The table below gives the wall time of each bench in the clean-clone sign-off run of Sec. 1 (commit 649e8fc), summed over its runs. Each run is one ngspice process on one thread, and the machine ran nothing else, so up to ten simulations shared its eight cores.
+The table below gives the wall time of each bench in the clean-clone sign-off run of Sec. 1 (commit 81bba82), summed over its runs. Each run is one ngspice process on one thread. For the first 15 minutes two other simulations shared the machine; after that it ran nothing else, so up to nine simulations shared its eight cores.
 
 | bench | runs | minutes | longest run |
 |---|---|---|---|
-| stopband | 3 | 164.0 | 55.7 (typical) |
-| passband | 3 | 163.4 | 55.3 (slow) |
-| wakeup | 3 | 141.3 | 49.6 (slow) |
-| stability | 6 | 138.0 | 24.7 (slow, -40 C) |
-| model_agreement | 3 | 137.9 | 47.5 (slow) |
-| noise | 3 | 73.0 | 24.6 (slow) |
-| settling | 2 | 67.1 | 35.1 (slow, -40 C) |
-| thd | 1 | 54.5 | 54.5 |
-| wakeup_toggle | 1 | 47.5 | 47.5 |
-| clockgen | 13 | 35.3 | 3.1 (fast, sample 2) |
-| model_ripple | 20 | 20.6 | 1.2 |
-| powerdown | 1 | 18.4 | 18.4 |
-| supply_ramps | 40 | 15.9 | 0.6 |
+| wakeup | 3 | 90.8 | 33.1 (slow) |
+| stopband | 3 | 77.9 | 26.5 (slow) |
+| passband | 3 | 76.9 | 26.0 (slow) |
+| model_agreement | 3 | 62.6 | 21.7 (slow) |
+| clockgen | 13 | 35.4 | 2.9 (fast, sample 3) |
+| wakeup_toggle | 1 | 33.8 | 33.8 |
+| thd | 1 | 33.3 | 33.3 |
+| settling | 2 | 30.5 | 16.4 (slow, -40 C) |
+| noise | 3 | 22.0 | 7.6 (slow) |
+| stability | 6 | 19.9 | 3.7 (fast, -40 C) |
+| supply_ramps | 40 | 15.8 | 0.5 |
+| model_ripple | 20 | 12.7 | 0.7 |
 | startup | 23 | 11.3 | 0.6 |
-| levelshift_delay | 40 | 5.0 | 0.2 |
-| flow | 1 | 1.3 | 1.3 |
-| settling, signoff/integrator.toml, extracted | 2 | 72.9 | 38.9 (slow, -40 C) |
+| powerdown | 1 | 10.7 | 10.7 |
+| levelshift_delay | 40 | 4.3 | 0.2 |
+| flow | 1 | 1.2 | 1.2 |
+| settling, signoff/integrator.toml, extracted | 1 | 21.1 | 21.1 (slow, 85 C) |
 
-The runs sum to about 1095 minutes of wall time for signoff/araleap.toml and 73 for signoff/integrator.toml; the process times of the whole CI run summed to 1118 CPU-minutes. The clean-clone run took 9460 s of wall time (158 minutes), against 4384 s for the last landed run on the schematic integrator: over five times the specification's aim of 30 minutes. The extracted integrator roughly doubles each run that holds it. Magic writes each finger of a transistor as a device of its own, so an integrator holds 246 transistors instead of the schematic's 98 multi-finger ones; on a 4 us copy of the slow stopband deck, the extracted cell took 453 s against 215 s, with the same number of time points (8251 against 8480 accepted) and 2.1 times the matrix load time. The whole-filter transients with gear integration dominate, and the longest single run (56 minutes) alone is nearly twice the aim.
+The runs sum to about 539 minutes for signoff/araleap.toml and 21 for signoff/integrator.toml, against 1095 and 73 in the run of 649e8fc. The clean-clone CI run took 5200 s of wall time (87 minutes), against 9460 s for 649e8fc and 4384 s for the last run on the schematic integrator. That is still nearly three times the specification's aim of 30 minutes. The spec check took 4730 s and the planted faults 422 s after it. The spec check runs the rows in the order of the locked limits, so thd and the project's own wakeup_toggle start about 45 minutes in and end the run, while the cores are no longer all busy.
 
-The changes below were made on the schematic integrator before the run of 3013297 and cut its CPU time, each with the check that its figures stand:
+The changes of 81bba82, each with the runs that show what it moved, are in doc/notes/signoff_time_with_extracted_integrator.rst. The integrator is drawn with fewer, wider fingers (154 transistors against 246), the gain decks read a record from 6.1 us, the stopband deck a 5 us record with its blocker at 7.6 MHz, the stability deck uses KLU with 100 ns steps in its operating-point transient, the noise deck uses 200 ns steps there, and signoff/integrator.toml keeps one settling run. Loosening trtol to 20 stopped the slow stopband deck during the supply ramp and was not kept.
+
+Earlier changes, made on the schematic integrator before the run of 3013297, each with the check that its figures stand:
 
 | change | effect on the figures | CPU time |
 |---|---|---|
