@@ -1,14 +1,18 @@
 * ------------------------------------------------------------------------------
-* passband.sp : 300 kHz gain and active power, whole filter from EN
+* passband.sp : two-tone gains and active power, whole filter from EN
 * ------------------------------------------------------------------------------
 
 .param vdd=3.3
 .param tone1_hz=300k tone1_vpp=0.1
-.param tone2_hz=1.2e6 tone2_vpp=0
+.param tone2_hz=500k tone2_vpp=0.1
 .param tone3_hz=7.7e6 tone3_vpp=0
 .param enable_s=100n
 .include ../spice/sequencer.sp
 .include harness.sp
+
+* Two tones from EN
+* Both have whole cycles in the 10 us record (3 and 5), and no product of the
+* two up to the fifth order lands on either, so each gain is read alone.
 
 .control
 set xtrtol=7

@@ -14,18 +14,17 @@ from araleap import measure, wakeup  # noqa: E402
 # THD reads harmonics near -100 dBc, so its record starts 6 us after the
 # stopband's, when the filter's start transient has decayed below them
 RECORD_S = {
-    "passband": measure.GAIN_RECORD_S,
     "stopband": measure.STOPBAND_RECORD_S,
     "thd":      (17.1e-6, 27.1e-6),
 }
 
+# The alias moves about 2.5 dB for each ns of the p1e-to-p2e interval, so the
+# interval is printed beside it.
 FIGURES = {
-    "passband": [
-        ["gain", "--tone", "300e3", "--name", "gain_db"],
-    ],
     "stopband": [
         ["attenuation", "--tone", "200e3", "--second", "1.2e6", "--name", "attenuation_db"],
         ["gain", "--tone", "7.6e6", "--name", "alias_db"],
+        ["interval", "--first", "p1e", "--second", "p2e", "--name", "p1e_to_p2e_ns"],
     ],
     "thd": [
         ["thd", "--tone", "100e3", "--name", "thd_db"],

@@ -16,17 +16,24 @@
 * has whole cycles in a 5 us record. The reference's second harmonic also lies
 * there, but about 80 dB below the blocker's alias.
 
+* Early phases
+* Stage 1 samples its two input plates half a period apart, so the alias
+* moves with the interval from the p1e fall to the p2e fall. Both phases are
+* written beside the output so that the interval is printed with the alias.
+
 .control
 set xtrtol=7
-save v(clk) v(outp) v(outn) v(inp) v(inn)
+save v(clk) v(outp) v(outn) v(inp) v(inn) v(xdut.p1e) v(xdut.p2e)
 tran 5n 16.1u 0 5n uic
 let clk = v(clk)
 let outp = v(outp)
 let outn = v(outn)
 let inp = v(inp)
 let inn = v(inn)
+let p1e = v(xdut.p1e)
+let p2e = v(xdut.p2e)
 set wr_singlescale
 set wr_vecnames
-wrdata samples.txt clk outp outn inp inn
+wrdata samples.txt clk outp outn inp inn p1e p2e
 .endc
 .end

@@ -145,3 +145,43 @@ The whole filter as first landed was read against the plan and rerun in part at 
      - Weakens verification
      - The top cell no longer includes the listed cells, which come from the sign-off netlist as schematic or extracted layout. The noise deck includes neither integrator.sp nor bias.sp.
      - Every whole-filter log of the sign-off run, which holds no redefinition warning.
+
+4 Findings of the review of the second round
+============================================
+
+The drawn integrator, the model and the signal-path benches were read as built with the integrator extracted, and the settling deck was rerun at the slow corner. The table holds the findings that concern the signal path and the sign-off time. Figures come from ``signoff sim`` runs on the extracted integrator unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 28 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The settling deck read the settled outputs and the output before the step at the half-supply crossing of the falling early phase, inside the edge's kick. It printed 0.191 % at slow and -40 C, while outputs read before the edge settle to about 0.001 %. Six drawings of the integrator were judged by that figure.
+     - Makes verification wrong
+     - Every output is read 1 ns before the early phase leaves its rail, the normal phase end at the same offset from the phase's opening, and the kick is printed beside each error. The filter's, the integrator's and the model's settling decks share one reader.
+     - ``tests/test_settling.py`` (known errors with a kick on every edge, an on-edge read misses them). Settling bench at slow: 0.00125 % (-40 C) and 0.00107 % (85 C); the integrator's own deck 0.00066 % and 0.00084 %. A copy with the op-amp tail at one unit fails at 0.402 % (doc/notes/settling_read_before_the_edge.rst).
+   * - R23
+     - The model read one stage's settling error at the end of phase 2, on the clock edge, and copied it and one op-amp gain into all five stages. Agreement at 300 kHz alone could not catch a wrong parameter.
+     - Weakens verification
+     - Every stage has its own gain and its own settling error at both phase ends, read by the shared settling reader. The passband bench compares model and transistors at 300 kHz and at 500 kHz.
+     - Known-answer tests of the parameter reader in ``tests/test_model.py`` (a factor of 2, a swapped phase and a swapped stage each fail, a missing figure raises an error). Passband bench (agreement_db, agreement_500k_db). doc/notes/model_per_stage_parameters.rst.
+   * - R26
+     - Four tones in one 10 us record on 100 kHz bins put products of one tone onto the figure of another.
+     - Weakens verification
+     - The passband transient carries only 300 kHz and 500 kHz, whose products up to the fifth order miss both. The stopband transient keeps 1.2 MHz at 400 mVpp, the 200 kHz reference and the blocker.
+     - Passband bench (gain_db, power_mw, agreement_db, agreement_500k_db) and ``tests/test_passband.py``.
+   * - R27
+     - Stage 1's half-period input weight makes the 7.6 MHz alias move by about 2.5 dB per ns of the interval between the p1e and p2e falls.
+     - Makes a comparison wrong
+     - The stopband bench prints the measured p1e-to-p2e interval beside the alias, which stays a record and is never compared with the model.
+     - Stopband bench (alias_db, p1e_to_p2e_ns) and the interval tests in ``tests/test_measure.py``. At typical the interval reads 62.485 ns beside an alias of -19.36 dB, so that alias does not come from a short interval (doc/notes/one_transient_for_gain_and_agreement.rst).
+   * - R28
+     - The plan allowed 6 minutes for a whole-filter transient. The 16.1 us passband deck took 26 minutes at slow with the extracted integrator.
+     - Weakens the CI plan
+     - The budget states the measured cost, the model's agreement shares the passband transient, and the locked rows start the longest benches first.
+     - README Sec. 4, with the CPU time of every bench in the clean-clone run.

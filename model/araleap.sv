@@ -27,12 +27,21 @@ module araleap_model #(
     parameter real GAIN4       = -1.0,
     parameter real GAIN5       = -1.0,
 
-    // share of the output step still missing at the end of phase 2
-    parameter real SETTLING1   = -1.0,
-    parameter real SETTLING2   = -1.0,
-    parameter real SETTLING3   = -1.0,
-    parameter real SETTLING4   = -1.0,
-    parameter real SETTLING5   = -1.0
+    // settling errors, each a share of the stage's output step in phase 2
+    // (settled output less the output at the end of the previous phase 2):
+    // PHASE2 is still missing at the end of phase 2, where the output is read,
+    // and PHASE1 at the end of the next phase 1, where the switched branches
+    // of the stages that it feeds (and its own damping branch) sample it
+    parameter real SETTLING1_PHASE2 = -1.0,
+    parameter real SETTLING1_PHASE1 = -1.0,
+    parameter real SETTLING2_PHASE2 = -1.0,
+    parameter real SETTLING2_PHASE1 = -1.0,
+    parameter real SETTLING3_PHASE2 = -1.0,
+    parameter real SETTLING3_PHASE1 = -1.0,
+    parameter real SETTLING4_PHASE2 = -1.0,
+    parameter real SETTLING4_PHASE1 = -1.0,
+    parameter real SETTLING5_PHASE2 = -1.0,
+    parameter real SETTLING5_PHASE1 = -1.0
 ) (
     input  logic clk,
     input  real  in,
@@ -46,6 +55,10 @@ module araleap_model #(
     // -------------------------------------------------------------------------
     // Every parameter defaults to -1 so that one left out stops the run
     // instead of taking a value that belongs to no corner.
+    function automatic bit settling_set(input real error);
+        settling_set = error >= 0 && error < 1;
+    endfunction
+
     initial begin
         if (C1_INPUT < 0 || C1_DAMPING < 0 || C1_FROM2 < 0 || C1_COUPLE3 < 0 ||
             C2_FROM1 < 0 || C2_FROM3 < 0 ||
@@ -55,8 +68,11 @@ module araleap_model #(
             $fatal(1, "araleap_model: a capacitor ratio is not set");
         if (GAIN1 <= 0 || GAIN2 <= 0 || GAIN3 <= 0 || GAIN4 <= 0 || GAIN5 <= 0)
             $fatal(1, "araleap_model: an op-amp gain is not set");
-        if (SETTLING1 < 0 || SETTLING2 < 0 || SETTLING3 < 0 || SETTLING4 < 0 || SETTLING5 < 0 ||
-            SETTLING1 >= 1 || SETTLING2 >= 1 || SETTLING3 >= 1 || SETTLING4 >= 1 || SETTLING5 >= 1)
+        if (!settling_set(SETTLING1_PHASE2) || !settling_set(SETTLING1_PHASE1) ||
+            !settling_set(SETTLING2_PHASE2) || !settling_set(SETTLING2_PHASE1) ||
+            !settling_set(SETTLING3_PHASE2) || !settling_set(SETTLING3_PHASE1) ||
+            !settling_set(SETTLING4_PHASE2) || !settling_set(SETTLING4_PHASE1) ||
+            !settling_set(SETTLING5_PHASE2) || !settling_set(SETTLING5_PHASE1))
             $fatal(1, "araleap_model: a settling error is not set");
     end
 
@@ -81,9 +97,11 @@ module araleap_model #(
     // -------------------------------------------------------------------------
     // States
     // -------------------------------------------------------------------------
-    // x holds each stage's output at the end of the last phase 2, and trial
-    // the candidate outputs of the phase 2 being solved.
+    // x holds each stage's output at the end of the last phase 2, x1 its
+    // output at the end of the phase 1 that followed, and trial the candidate
+    // settled outputs of the phase 2 being solved.
     real x       [1:STAGES];
+    real x1      [1:STAGES];
     real trial   [1:STAGES];
     real settled [1:STAGES];
     real base    [1:STAGES];
@@ -92,7 +110,10 @@ module araleap_model #(
     real input_phase2;
 
     initial begin
-        for (int k = 1; k <= STAGES; k++) x[k] = 0.0;
+        for (int k = 1; k <= STAGES; k++) begin
+            x[k]  = 0.0;
+            x1[k] = 0.0;
+        end
         input_phase1 = 0.0;
     end
 
@@ -100,42 +121,55 @@ module araleap_model #(
     // Charge balance at each virtual ground over phase 2
     // -------------------------------------------------------------------------
     // A switched branch delivers C/Ci (y[n] + y[n-1]) and a coupling capacitor
-    // C/Ci (y[n] - y[n-1]). Stage 1's input plates sample the source at the
-    // ends of phase 1 and phase 2, half a period apart. The result is zero
-    // when trial holds the stage outputs at the end of phase 2.
+    // C/Ci (y[n] - y[n-1]). A switched branch's y[n-1] is what its left plate
+    // sampled at the end of phase 1 (x1), while the integrating capacitor and
+    // the couplings, which stay on the virtual ground, carry on from the end
+    // of phase 2 (x). Stage 1's input plates sample the source at the ends of
+    // phase 1 and phase 2, half a period apart. The result is zero when trial
+    // holds the settled stage outputs of this phase 2.
     function automatic real balance(input int stage);
         case (stage)
             1: balance = HOLD1 * (trial[1] - x[1]) + LEAK1 * trial[1]
                        - (  C1_INPUT   * (input_phase2 + input_phase1)
-                          - C1_DAMPING * (trial[1] + x[1])
-                          - C1_FROM2   * (trial[2] + x[2])
+                          - C1_DAMPING * (trial[1] + x1[1])
+                          - C1_FROM2   * (trial[2] + x1[2])
                           + C1_COUPLE3 * (trial[3] - x[3]));
             2: balance = HOLD2 * (trial[2] - x[2]) + LEAK2 * trial[2]
-                       - (  C2_FROM1   * (trial[1] + x[1])
-                          - C2_FROM3   * (trial[3] + x[3]));
+                       - (  C2_FROM1   * (trial[1] + x1[1])
+                          - C2_FROM3   * (trial[3] + x1[3]));
             3: balance = HOLD3 * (trial[3] - x[3]) + LEAK3 * trial[3]
-                       - (  C3_FROM2   * (trial[2] + x[2])
-                          - C3_FROM4   * (trial[4] + x[4])
+                       - (  C3_FROM2   * (trial[2] + x1[2])
+                          - C3_FROM4   * (trial[4] + x1[4])
                           + C3_COUPLE1 * (trial[1] - x[1])
                           + C3_COUPLE5 * (trial[5] - x[5]));
             4: balance = HOLD4 * (trial[4] - x[4]) + LEAK4 * trial[4]
-                       - (  C4_FROM3   * (trial[3] + x[3])
-                          - C4_FROM5   * (trial[5] + x[5]));
+                       - (  C4_FROM3   * (trial[3] + x1[3])
+                          - C4_FROM5   * (trial[5] + x1[5]));
             5: balance = HOLD5 * (trial[5] - x[5]) + LEAK5 * trial[5]
-                       - (  C5_FROM4   * (trial[4] + x[4])
-                          - C5_DAMPING * (trial[5] + x[5])
+                       - (  C5_FROM4   * (trial[4] + x1[4])
+                          - C5_DAMPING * (trial[5] + x1[5])
                           + C5_COUPLE3 * (trial[3] - x[3]));
             default: balance = 0.0;
         endcase
     endfunction
 
-    function automatic real settling(input int stage);
+    function automatic real settling_phase2(input int stage);
         case (stage)
-            1: settling = SETTLING1;
-            2: settling = SETTLING2;
-            3: settling = SETTLING3;
-            4: settling = SETTLING4;
-            default: settling = SETTLING5;
+            1: settling_phase2 = SETTLING1_PHASE2;
+            2: settling_phase2 = SETTLING2_PHASE2;
+            3: settling_phase2 = SETTLING3_PHASE2;
+            4: settling_phase2 = SETTLING4_PHASE2;
+            default: settling_phase2 = SETTLING5_PHASE2;
+        endcase
+    endfunction
+
+    function automatic real settling_phase1(input int stage);
+        case (stage)
+            1: settling_phase1 = SETTLING1_PHASE1;
+            2: settling_phase1 = SETTLING2_PHASE1;
+            3: settling_phase1 = SETTLING3_PHASE1;
+            4: settling_phase1 = SETTLING4_PHASE1;
+            default: settling_phase1 = SETTLING5_PHASE1;
         endcase
     endfunction
 
@@ -150,7 +184,9 @@ module araleap_model #(
     // -------------------------------------------------------------------------
     // The balances are linear in trial, so their values at zero and at each
     // unit vector give the system, which is solved by Gaussian elimination.
-    // Each stage then falls short of its settled output by its settling error.
+    // With x* the settled output and x the output at the end of the last
+    // phase 2, each stage ends this phase 2 at x* - e2 (x* - x) and the next
+    // phase 1 at x* - e1 (x* - x), with e2 and e1 its two settling errors.
     always @(negedge clk) begin : phase2
         real pivot, factor;
         input_phase2 = in;
@@ -177,8 +213,10 @@ module araleap_model #(
             settled[j] = settled[j] / matrix[j][j];
         end
 
-        for (int k = 1; k <= STAGES; k++)
-            x[k] = settled[k] - settling(k) * (settled[k] - x[k]);
+        for (int k = 1; k <= STAGES; k++) begin
+            x1[k] = settled[k] - settling_phase1(k) * (settled[k] - x[k]);
+            x[k]  = settled[k] - settling_phase2(k) * (settled[k] - x[k]);
+        end
         out = x[STAGES];
     end
 

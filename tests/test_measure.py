@@ -114,3 +114,123 @@ def test_samples_end_of_phase_two_before_each_clock_fall(tmp_path):
     falls = np.arange(1, 33) / CLOCK
     assert rate == pytest.approx(CLOCK, rel=1e-6)
     assert output == pytest.approx(falls - 2e-9, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Two tones in one record
+# ------------------------------------------------------------------------------
+
+TWO_TONES = ((300e3, 0.05), (500e3, 0.05))
+
+
+@pytest.mark.parametrize("low, high", [(0.8, 0.4), (0.4, 0.8)])
+def test_two_tone_gains_in_both_orders(tmp_path, low, high):
+    # a factor of 2 between the tones is 6.02 dB, so a swap cannot pass
+    waveform_file(tmp_path / "w.txt", output_gain=1.0, source_tones=TWO_TONES,
+                  output_tones=((300e3, 0.05 * low), (500e3, 0.05 * high)))
+    waves = measure.read_waveforms(tmp_path / "w.txt")
+    gains = measure.tone_gains_db(waves, 0.05e-6, 10.05e-6, 1.65, [300e3, 500e3])
+    assert gains == pytest.approx([20 * np.log10(low), 20 * np.log10(high)], abs=0.01)
+
+    reversed_order = measure.tone_gains_db(waves, 0.05e-6, 10.05e-6, 1.65, [500e3, 300e3])
+    assert reversed_order == pytest.approx(gains[::-1], abs=1e-9)
+
+
+def test_two_tone_record_without_second_tone_fails(tmp_path):
+    waves = measure.read_waveforms(waveform_file(tmp_path / "w.txt"))
+    with pytest.raises(measure.MeasureError):
+        measure.tone_gains_db(waves, 0.05e-6, 10.05e-6, 1.65, [300e3, 500e3])
+
+
+def test_two_tone_record_too_short_fails(tmp_path):
+    waves = measure.read_waveforms(waveform_file(tmp_path / "w.txt", source_tones=TWO_TONES))
+    with pytest.raises(measure.MeasureError):
+        measure.tone_gains_db(waves, 0.05e-6, 1.05e-6, 1.65, [300e3, 500e3])
+
+
+# ------------------------------------------------------------------------------
+# Interval between the early phases
+# ------------------------------------------------------------------------------
+
+def phase(time, falls, width, level, edge=2e-9):
+    """High for width before each fall, with linear edges of the given length."""
+    values = np.zeros_like(time)
+    for fall in falls:
+        rise = fall - width
+        values = np.maximum(values, np.clip((time - rise + edge / 2) / edge, 0, 1) * np.clip((fall + edge / 2 - time) / edge, 0, 1))
+    return level * values
+
+
+def phases(stop=16.1e-6, p1e_width=56e-9, p2e_width=58e-9, p2e_level=3.0):
+    # p1e falls 10 ns into each period and p2e 60 ns after it, so p2e to the
+    # next p1e is 65 ns and rise to rise is 58 ns
+    time = np.arange(0, stop, 0.25e-9)
+    period = 1 / CLOCK
+    p1e_falls = np.arange(1, int(stop / period) + 1) * period + 10e-9
+    return {"time": time,
+            "p1e": phase(time, p1e_falls, p1e_width, 3.3),
+            "p2e": phase(time, p1e_falls + 60e-9, p2e_width, p2e_level)}
+
+
+def test_interval_from_p1e_fall_to_p2e_fall():
+    assert measure.phase_interval_s(phases(), "p1e", "p2e", 11.1e-6, 16.1e-6) == pytest.approx(60e-9, abs=0.01e-9)
+
+
+def test_interval_is_not_read_the_other_way_round():
+    assert measure.phase_interval_s(phases(), "p2e", "p1e", 11.1e-6, 16.1e-6) == pytest.approx(65e-9, abs=0.01e-9)
+
+
+def test_interval_reads_each_phase_at_half_its_own_high_level():
+    # p2e falls over 8 ns, so reading it at half of p1e's level would move it by 0.4 ns
+    waves = phases()
+    time = waves["time"]
+    waves["p2e"] = phase(time, np.arange(1, 129) / CLOCK + 70e-9, 58e-9, 3.0, edge=8e-9)
+    assert measure.phase_interval_s(waves, "p1e", "p2e", 11.1e-6, 16.1e-6) == pytest.approx(60e-9, abs=0.01e-9)
+
+
+def test_interval_printed_in_ns(tmp_path, capsys):
+    waves = phases(stop=12.2e-6)
+    names = ["time", "p1e", "p2e"]
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(*(waves[name] for name in names)))
+    (tmp_path / "w.txt").write_text(text + "\n")
+    arguments = ["interval", "--file", str(tmp_path / "w.txt"), "--first", "p1e", "--second", "p2e",
+                 "--start", "10.1e-6", "--stop", "12.1e-6", "--threshold", "1.65", "--name", "p1e_to_p2e_ns"]
+    assert measure.main(arguments) == 0
+    name, value = capsys.readouterr().out.split("=")
+    assert name.strip() == "p1e_to_p2e_ns"
+    assert float(value) == pytest.approx(60.0, abs=0.01)
+
+
+def test_interval_without_second_phase_column_fails():
+    waves = phases()
+    del waves["p2e"]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_interval_s(waves, "p1e", "p2e", 11.1e-6, 16.1e-6)
+
+
+def test_interval_of_a_phase_that_never_switches_fails():
+    waves = phases()
+    waves["p2e"] = 0 * waves["time"]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_interval_s(waves, "p1e", "p2e", 11.1e-6, 16.1e-6)
+
+
+def test_interval_of_phases_that_do_not_alternate_fails():
+    waves = phases()
+    time = waves["time"]
+    waves["p2e"] = phase(time, np.arange(1, 259) / (2 * CLOCK) + 70e-9, 25e-9, 3.3)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_interval_s(waves, "p1e", "p2e", 11.1e-6, 16.1e-6)
+
+
+def test_interval_with_window_past_the_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_interval_s(phases(), "p1e", "p2e", 20e-6, 30e-6)
+
+
+def test_interval_without_phase_columns_on_the_command_line_fails(tmp_path):
+    path = waveform_file(tmp_path / "w.txt")
+    assert measure.main(["interval", "--file", str(path), "--first", "p1e", "--start", "0.05e-6", "--stop", "10.05e-6",
+                         "--threshold", "1.65", "--name", "p1e_to_p2e_ns"]) == 1
+    assert measure.main(["interval", "--file", str(path), "--first", "p1e", "--second", "p2e", "--start", "0.05e-6",
+                         "--stop", "10.05e-6", "--threshold", "1.65", "--name", "p1e_to_p2e_ns"]) == 1

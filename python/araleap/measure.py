@@ -11,10 +11,11 @@ import sys
 import numpy as np
 
 
-# The decks stop at the record's end. The 300 kHz gain needs 80 clock periods
-# for whole cycles and is read from 3.6 us after release. The stopband tones
-# have whole cycles in 40 periods, but sit near -57 dB, where the start
-# transient still moves them, so they are read from 8.6 us after release.
+# The decks stop at the record's end. The 300 kHz and 500 kHz gains need 80
+# clock periods for whole cycles and are read from 3.6 us after release. The
+# stopband tones have whole cycles in 40 periods, but sit near -57 dB, where
+# the start transient still moves them, so they are read from 8.6 us after
+# release.
 GAIN_RECORD_S     = (6.1e-6, 16.1e-6)
 STOPBAND_RECORD_S = (11.1e-6, 16.1e-6)
 
@@ -124,18 +125,75 @@ def thd_db(output, rate_hz, frequency_hz, harmonics=5):
     return 10 * np.log10(max(power, 1e-30) / fundamental**2)
 
 
+def tone_gains_db(waves, start_s, stop_s, threshold, tones_hz):
+    """Gain of each tone over one record, for a source that carries them all."""
+    output, source, rate = record(waves, start_s, stop_s, threshold)
+
+    # a tone left out of the source would give a ratio of two residues
+    levels = [abs(tone(source, rate, aliased(tone_hz, rate))) for tone_hz in tones_hz]
+    for tone_hz, level in zip(tones_hz, levels):
+        if level < 1e-3 * max(levels):
+            raise MeasureError(f"the source has no tone at {tone_hz:g} Hz")
+    return [gain_db(output, source, rate, tone_hz) for tone_hz in tones_hz]
+
+
+# ------------------------------------------------------------------------------
+# Clock phases
+# ------------------------------------------------------------------------------
+
+def high_level(time, values, start_s, stop_s, step_s=0.1e-9):
+    """Settled high level of a phase: the median over time of the part above mid-swing."""
+    # The simulator crowds its points onto the edges, so the wave is put on an
+    # even grid first.
+    grid = np.arange(max(start_s, time[0]), min(stop_s, time[-1]), step_s)
+    if grid.size < 2:
+        return 0.0
+    values = np.interp(grid, time, values)
+    middle = (np.min(values) + np.max(values)) / 2
+    return float(np.median(values[values > middle])) if np.any(values > middle) else 0.0
+
+
+def phase_interval_s(waves, first, second, start_s, stop_s, minimum_v=0.5, count=16):
+    """Mean time from each fall of phase first in the window to the next fall of phase second."""
+    for name in ("time", first, second):
+        if name not in waves:
+            raise MeasureError(f"waveform file has no column {name}")
+    time = waves["time"]
+    falls = {}
+    for name in (first, second):
+        level = high_level(time, waves[name], start_s, stop_s)
+        if level < minimum_v:
+            raise MeasureError(f"phase {name} does not swing above {minimum_v:g} V between {start_s:g} s and {stop_s:g} s")
+        falls[name] = falling_edges(time, waves[name], level / 2)
+
+    starts = falls[first][(falls[first] >= start_s) & (falls[first] <= stop_s)]
+    following = np.searchsorted(falls[second], starts)
+    starts, following = starts[following < falls[second].size], following[following < falls[second].size]
+    if starts.size < count:
+        raise MeasureError(f"only {starts.size} falls of {first} followed by a fall of {second} between {start_s:g} s and {stop_s:g} s")
+    ends = falls[second][following]
+
+    # exactly one fall of second between consecutive falls of first
+    padded = {name: np.append(values, np.inf) for name, values in falls.items()}
+    next_start = padded[first][np.searchsorted(falls[first], starts, side="right")]
+    if np.any(ends >= next_start) or np.any(padded[second][following + 1] < next_start):
+        raise MeasureError(f"phases {first} and {second} do not alternate")
+    return float(np.mean(ends - starts))
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from a whole-filter transient")
-    parser.add_argument("figure", choices=["gain", "attenuation", "thd"])
+    parser.add_argument("figure", choices=["gain", "attenuation", "thd", "interval"])
     parser.add_argument("--file", default="samples.txt", help="wrdata file, relative to SIGNOFF_DIR when set")
     parser.add_argument("--start", type=float, required=True, help="record start, s")
     parser.add_argument("--stop", type=float, required=True, help="record stop, s")
-    parser.add_argument("--tone", type=float, required=True, help="tone, Hz")
-    parser.add_argument("--second", type=float, help="second tone, Hz (attenuation)")
+    parser.add_argument("--tone", type=float, help="tone, Hz (gain, attenuation, thd)")
+    parser.add_argument("--second", help="second tone in Hz (attenuation) or second phase column (interval)")
+    parser.add_argument("--first", help="first phase column (interval)")
     parser.add_argument("--threshold", type=float, required=True, help="clock threshold, V")
     parser.add_argument("--name", required=True, help="name of the printed figure")
     arguments = parser.parse_args(argv)
@@ -143,15 +201,27 @@ def main(argv=None):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         waves = read_waveforms(folder / arguments.file)
-        output, source, rate = record(waves, arguments.start, arguments.stop, arguments.threshold)
-        if arguments.figure == "gain":
-            value = gain_db(output, source, rate, arguments.tone)
-        elif arguments.figure == "attenuation":
-            if not arguments.second:
-                raise MeasureError("attenuation needs --second")
-            value = gain_db(output, source, rate, arguments.tone) - gain_db(output, source, rate, arguments.second)
+        if arguments.figure == "interval":
+            if not (arguments.first and arguments.second):
+                raise MeasureError("interval needs --first and --second")
+            # printed in ns
+            value = 1e9 * phase_interval_s(waves, arguments.first, arguments.second, arguments.start, arguments.stop)
         else:
-            value = thd_db(output, rate, arguments.tone)
+            if arguments.tone is None:
+                raise MeasureError(f"{arguments.figure} needs --tone")
+            output, source, rate = record(waves, arguments.start, arguments.stop, arguments.threshold)
+            if arguments.figure == "gain":
+                value = gain_db(output, source, rate, arguments.tone)
+            elif arguments.figure == "attenuation":
+                if not arguments.second:
+                    raise MeasureError("attenuation needs --second")
+                try:
+                    second = float(arguments.second)
+                except ValueError:
+                    raise MeasureError(f"--second is not a frequency: {arguments.second}") from None
+                value = gain_db(output, source, rate, arguments.tone) - gain_db(output, source, rate, second)
+            else:
+                value = thd_db(output, rate, arguments.tone)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

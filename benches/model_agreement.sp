@@ -1,25 +1,0 @@
-* ------------------------------------------------------------------------------
-* model_agreement.sp : whole filter from EN, 300 kHz, for the model comparison
-* ------------------------------------------------------------------------------
-
-.param tone1_hz=300k tone1_vpp=0.1
-.param tone2_hz=1.2e6 tone2_vpp=0
-.param tone3_hz=7.7e6 tone3_vpp=0
-.param enable_s=100n
-.include ../spice/sequencer.sp
-.include harness.sp
-
-.control
-set xtrtol=7
-save v(clk) v(outp) v(outn) v(inp) v(inn)
-tran 5n 16.1u 0 5n uic
-let clk = v(clk)
-let outp = v(outp)
-let outn = v(outn)
-let inp = v(inp)
-let inn = v(inn)
-set wr_singlescale
-set wr_vecnames
-wrdata samples.txt clk outp outn inp inn
-.endc
-.end
