@@ -232,39 +232,43 @@ isum5n  0 vg5n dc 0 ac -1
 * integrating capacitor.
 optran 0 0 0 100n 12u 0
 op
+
+* Under mismatch the frozen CMFB's offset moves an output common mode by up to
+* 22 mV at slow. A stage more than 50 mV off VCM has left the operating point
+* that the filter uses, so it prints no figure.
 let cm1_mv = 1e3*abs((v(o1p) + v(o1n))/2 - v(vcm))
 let dm1_mv = 1e3*abs(v(o1p) - v(o1n))
 print cm1_mv dm1_mv
 set operating1 = 0
-if (cm1_mv lt 20) and (dm1_mv lt 20)
+if (cm1_mv lt 50) and (dm1_mv lt 20)
   set operating1 = 1
 end
 let cm2_mv = 1e3*abs((v(o2p) + v(o2n))/2 - v(vcm))
 let dm2_mv = 1e3*abs(v(o2p) - v(o2n))
 print cm2_mv dm2_mv
 set operating2 = 0
-if (cm2_mv lt 20) and (dm2_mv lt 20)
+if (cm2_mv lt 50) and (dm2_mv lt 20)
   set operating2 = 1
 end
 let cm3_mv = 1e3*abs((v(o3p) + v(o3n))/2 - v(vcm))
 let dm3_mv = 1e3*abs(v(o3p) - v(o3n))
 print cm3_mv dm3_mv
 set operating3 = 0
-if (cm3_mv lt 20) and (dm3_mv lt 20)
+if (cm3_mv lt 50) and (dm3_mv lt 20)
   set operating3 = 1
 end
 let cm4_mv = 1e3*abs((v(o4p) + v(o4n))/2 - v(vcm))
 let dm4_mv = 1e3*abs(v(o4p) - v(o4n))
 print cm4_mv dm4_mv
 set operating4 = 0
-if (cm4_mv lt 20) and (dm4_mv lt 20)
+if (cm4_mv lt 50) and (dm4_mv lt 20)
   set operating4 = 1
 end
 let cm5_mv = 1e3*abs((v(o5p) + v(o5n))/2 - v(vcm))
 let dm5_mv = 1e3*abs(v(o5p) - v(o5n))
 print cm5_mv dm5_mv
 set operating5 = 0
-if (cm5_mv lt 20) and (dm5_mv lt 20)
+if (cm5_mv lt 50) and (dm5_mv lt 20)
   set operating5 = 1
 end
 

@@ -111,7 +111,7 @@ The whole-filter benches drive the input pins about AVDD/2, the VCM of the divid
 
 The outputs change in phase 2 and are settled again at the end of phase 1. Stage 5's settling and differential phase margin are simulated with the 1 pF load. Its common-mode phase margin was read in later runs (Sec. 4).
 
-The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband. Stage 1 samples its two input plates half a period apart, which attenuates a 7.6 MHz tone by about 19 dB at its 400 kHz alias (stopband bench, -19.4 dB at typical in run A of Sec. 4) and a tone near 16 MHz hardly at all. The stage ahead of the filter must give the 36 dB itself.
+The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband. Stage 1 samples its two input plates half a period apart, which attenuates a 7.6 MHz tone by about 19 dB at its 400 kHz alias (stopband bench, -19.4 dB at typical in run A of Sec. 4) and a tone near 16 MHz hardly at all. That rejection depends on the interval from the p1e fall to the p2e fall, about 2.5 dB per ns, and so on the CLK duty cycle. The stopband bench prints the interval beside the alias (62.47 to 62.51 ns over the corners of run A). The stage ahead of the filter must give the 36 dB itself.
 
 EN is asynchronous and may rise at any phase of CLK. It must stay low until AVDD and DVDD are both in range. Without DVDD the level shifters rest in power-down, so AVDD alone draws only leakage. EN may fall during the wake-up count, and the count then restarts from the next rise.
 
