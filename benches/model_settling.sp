@@ -30,7 +30,9 @@
 .csparam t_stop={t_stop}
 
 .include ../spice/capacitors.sp
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
+* reltol 1e-3 moved no error by more than 0.00002 % against 1e-4 at slow and
+* halves the run, which the model's ripple pays twenty times
+.option method=gear reltol=1e-3 vntol=1e-7 abstol=1e-13
 
 * ------------------------------------------------------------------------------
 * Supplies

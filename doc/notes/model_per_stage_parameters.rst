@@ -94,6 +94,8 @@ With reltol halved to 5e-5 in benches/model_settling.sp (slow, samples 0, same h
 
 The op-amp deck takes its operating point from a 12 us transient. With 100 ns steps in place of 10 ns there (slow, samples 0, model_ripple_slow_optran) every gain stayed the same to the printed 0.001 dB, and the deck took 20.3 s of CPU against 62.2 s, so the deck keeps 100 ns steps.
 
+The settling deck runs at reltol 1e-3. Against 1e-4, on the same netlists at slow (samples 0, run by hand), every error moved by at most 0.00002 % and the deck took 106 s of CPU against 231 s. The ripple row runs these decks for each of its 20 samples, and its planted fault runs them again.
+
 3 Warm-up
 ---------
 
