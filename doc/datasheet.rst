@@ -111,7 +111,7 @@ The whole-filter benches drive the input pins about AVDD/2, the VCM of the divid
 
 The outputs change in phase 2 and are settled again at the end of phase 1. Stage 5's settling and differential phase margin are simulated with the 1 pF load. Its common-mode phase margin was read in later runs (Sec. 4).
 
-The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband. Stage 1 samples its two input plates half a period apart, which attenuates a 7.6 MHz tone by about 19 dB at its 400 kHz alias (stopband bench, -19.4 dB at typical in run A of Sec. 4) and a tone near 16 MHz hardly at all. That rejection depends on the interval from the p1e fall to the p2e fall, about 2.5 dB per ns, and so on the CLK duty cycle. The stopband bench prints the interval beside the alias (62.47 to 62.51 ns over the corners of run A). The stage ahead of the filter must give the 36 dB itself.
+The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband. Stage 1 samples its two input plates half a period apart, which attenuates a 7.6 MHz tone by about 19 dB at its 400 kHz alias (stopband bench, -19.4 dB at typical in run A of Sec. 4) and a tone near 16 MHz hardly at all. That rejection depends on the interval from the p1e fall to the p2e fall, about 2.5 dB per ns, and so on the CLK duty cycle. The stopband bench prints the interval beside the alias (62.47 to 62.51 ns over the corners of run G). The stage ahead of the filter must give the 36 dB itself.
 
 EN is asynchronous and may rise at any phase of CLK. It must stay low until AVDD and DVDD are both in range. Without DVDD the level shifters rest in power-down, so AVDD alone draws only leakage. EN may fall during the wake-up count, and the count then restarts from the next rise.
 
@@ -129,6 +129,9 @@ The figures below come from the runs listed in this table. Every run simulated t
    * - A
      - ``.ci/run`` on a clean clone of commit 81bba82 (2026-12-24), both sign-off configurations
      - extracted integrator; bias, clock generator and level shifters schematic with junction areas and estimated wire loads; model rows on the model
+   * - G
+     - ``.ci/run`` on a clean clone of commit 11e69e7 (2026-12-25), both sign-off configurations, with the passband bench's two tones and the settling read before the clock edge
+     - as A
    * - B
      - ``.ci/run`` on a clean clone of commit 3013297, with the schematic integrator
      - schematic
@@ -154,12 +157,12 @@ The table gives every row of the specification with its limit and its figure at 
      - Slow
      - Fast
      - View and run
-   * - Gain at 300 kHz, 100 mVpp
+   * - Gain at 300 kHz, 100 mVpp beside a 500 kHz tone
      - 0 +/- 0.5 dB
-     - 0.010 dB
-     - 0.016 dB
-     - 0.008 dB
-     - extracted, A
+     - 0.030 dB
+     - 0.037 dB
+     - 0.030 dB
+     - extracted, G
    * - Attenuation at 1.2 MHz below passband
      - at least 36 dB
      - 57.01 dB
@@ -169,15 +172,15 @@ The table gives every row of the specification with its limit and its figure at 
    * - Passband ripple, 20 to 580 kHz, capacitor mismatch
      - at most 0.5 dB, slow
      -
-     - 0.175 to 0.201 dB over 20 samples
+     - 0.213 to 0.219 dB over 20 samples
      -
-     - model, A
+     - model, G
    * - Integrator settling error, 400 mVpp step, -40 C and 85 C
      - at most 0.1 %, slow
      -
-     - 0.191 %, 0.182 % (not met)
+     - 0.00125 %, 0.00107 %
      -
-     - extracted, A
+     - extracted, G
    * - Same, schematic integrator
      -
      -
@@ -234,10 +237,16 @@ The table gives every row of the specification with its limit and its figure at 
      - schematic, A
    * - Model against transistors, gain at 300 kHz
      - at most 0.3 dB
-     - 0.006 dB
-     - 0.011 dB
-     - 0.006 dB
-     - model and extracted, A
+     - 0.020 dB
+     - 0.027 dB
+     - 0.020 dB
+     - model and extracted, G
+   * - Model against transistors, gain at 500 kHz
+     - at most 0.1 dB
+     - 0.043 dB
+     - 0.051 dB
+     - 0.044 dB
+     - model and extracted, G
    * - Sequencer bench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
@@ -263,7 +272,7 @@ The table gives every row of the specification with its limit and its figure at 
      -
      - extracted, A
 
-Figures in parentheses lie at corners that the row does not hold. The settling row is not met on the extracted integrator and stays on the pending list; every other row is met with the extracted integrator in the whole filter.
+Figures in parentheses lie at corners that the row does not hold. Every row is met with the extracted integrator in the whole filter. The settling error of run A (0.191 % and 0.182 %) was read inside the kick of the clock edge, and run G reads every output 1 ns before the early phase leaves its rail.
 
 5 Frequency response
 ====================

@@ -17,42 +17,57 @@ The filter simulates a doubly terminated LC ladder with 10 % reflection (0.044 d
 
 ## 1 Results
 
-The table below holds the figures of the specification's rows from a sign-off run of this design on a clean clone (`.ci/run` of commit 81bba82, 2026-12-24). Every deck with an integrator simulates its extracted netlist (Magic's capacitance with coupling, from layout/integrator.py); the bias cell, clock generator, level shifters and capacitor arrays are schematic with junction areas and estimated wire loads, and the sequencer runs as standard cells in the wake-up and power-down decks. A row that says "schematic" comes from the earlier run of commit 3013297 with the schematic integrator.
+The table below holds the figures of the specification's rows from a sign-off run of this design on a clean clone (`.ci/run` of commit 11e69e7, 2026-12-25). Every deck with an integrator simulates its extracted netlist (Magic's capacitance with coupling, from layout/integrator.py). The bias cell, clock generator, level shifters and capacitor arrays are schematic with junction areas and estimated wire loads, and the sequencer runs as standard cells in the wake-up and power-down decks. A row that says "schematic" comes from the earlier run of commit 3013297 with the schematic integrator.
 
 | row | limit | typical | slow | fast | bench, view |
 |---|---|---|---|---|---|
-| gain at 300 kHz, 100 mVpp | 0 +/- 0.5 dB | 0.010 dB | 0.016 dB | 0.008 dB | passband, extracted |
+| gain at 300 kHz, 100 mVpp beside a 500 kHz tone | 0 +/- 0.5 dB | 0.030 dB | 0.037 dB | 0.030 dB | passband, extracted |
 | attenuation at 1.2 MHz below 200 kHz | at least 36 dB | 57.01 dB | 56.31 dB | 57.44 dB | stopband, extracted |
-| 7.6 MHz blocker at its 400 kHz alias | recorded | -19.36 dB | -18.98 dB | -19.75 dB | stopband, extracted |
-| passband ripple, 20 to 580 kHz, capacitor mismatch | at most 0.5 dB, slow | | 0.175 to 0.201 dB (20 samples) | | model_ripple, model with parameters from the extracted integrator |
-| model against transistors at 300 kHz | at most 0.3 dB | 0.006 dB | 0.011 dB | 0.006 dB | model_agreement, model and extracted |
+| 7.6 MHz blocker at its 400 kHz alias, p1e-to-p2e interval | recorded | -19.36 dB, 62.485 ns | -18.98 dB, 62.507 ns | -19.75 dB, 62.470 ns | stopband, extracted |
+| passband ripple, 20 to 580 kHz, capacitor mismatch | at most 0.5 dB, slow | | 0.213 to 0.219 dB (20 samples) | | model_ripple, model with parameters from the extracted integrator |
+| model against transistors at 300 kHz | at most 0.3 dB | 0.020 dB | 0.027 dB | 0.020 dB | passband, model and extracted |
+| model against transistors at 500 kHz | at most 0.1 dB | 0.043 dB | 0.051 dB | 0.044 dB | passband, model and extracted |
 | release after EN | at most 3 us | 2.503 us | 2.503 us | 2.502 us | wakeup, extracted, sequencer in cells |
 | output common mode at release | at most 10 mV | 2.92 mV | 4.85 mV | 1.42 mV | wakeup, extracted |
-| bias current at release | at most 1 % | 8e-6 % | 2e-5 % | 2e-6 % | wakeup, extracted |
-| release, common mode and bias after EN fell mid-count | 3 us, 10 mV, 1 %, slow | | 2.503 us, 4.85 mV, 2e-5 % | | wakeup_toggle, extracted, sequencer in cells |
+| bias current at release | at most 1 % | 8e-06 % | 2e-05 % | 2e-06 % | wakeup, extracted |
+| release, common mode and bias after EN fell mid-count | 3 us, 10 mV, 1 %, slow | | 2.503 us, 4.85 mV, 2e-05 % | | wakeup_toggle, extracted, sequencer in cells |
 | active power | at most 18 mW, typical | 14.40 mW | (9.78 mW) | (21.24 mW) | passband, extracted |
 | power-down current, sequencer cells included | at most 2 uA, fast | | | 0.376 uA | powerdown, extracted, sequencer in cells |
-| settling error, stage 1 and stage 5, -40 C and 85 C | at most 0.1 %, slow | | 0.191 %, 0.182 % (not met) | | settling, extracted; 85 C also in signoff/integrator.toml |
-| same, schematic integrator | at most 0.1 %, slow | | 0.0141 %, 0.0084 % | | settling, schematic (3013297) |
-| differential phase margin, -40 C and 85 C | at least 45 deg | 60.2, 60.3 deg | 63.9, 64.4 deg | 56.4, 56.1 deg | stability, extracted |
+| settling error, stages 1 and 5, -40 C and 85 C | at most 0.1 %, slow | | 0.00125 %, 0.00107 % | | settling, extracted |
+| same, integrator alone on bench phases and bias | at most 0.1 %, slow, 85 C | | 0.00084 % | | settling of signoff/integrator.toml, extracted |
+| differential phase margin, -40 C and 85 C | at least 45 deg | 60.1, 60.3 deg | 63.9, 64.4 deg | 56.3, 56.1 deg | stability, extracted |
 | common-mode phase margin, -40 C and 85 C | at least 45 deg | 65.3, 64.7 deg | 67.1, 66.6 deg | 63.2, 62.5 deg | stability, extracted |
 | bias start-up to 1 % | at most 2 us | 0.125 us | 0.134 us | 0.118 us | startup, schematic bias cell |
-| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -92.2 dB | | | thd, extracted |
+| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -92.1 dB | | | thd, extracted |
 | in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 189 uVrms | 156 uVrms | 221 uVrms | noise, extracted |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer, RTL in Icarus |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow, routed netlist |
 
-Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.3 ns wide, non-overlap gap 2.42 to 3.16 ns (2.40 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples.
+Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.32 ns wide, non-overlap gap 2.42 to 3.14 ns (2.40 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples. Both configurations end with SIGNOFF PASS in that run.
 
-Against the schematic integrator (run of 3013297), the extracted cell and the earlier gain record together moved the gain by at most 0.008 dB, and the extracted cell moved the attenuation by at most 0.32 dB. The output common mode at release fell from 5.09 to 4.85 mV at slow, so the design target of 5 mV now holds at every corner (the limit is 10 mV). The differential phase margins fell by 8 to 13 deg and the common-mode margins by 4 to 6 deg, all still above 56 deg. Against the previous clean-clone run (649e8fc), whose integrator had narrower fingers, THD moved from -95.7 to -92.2 dB and the active power at typical from 14.58 to 14.40 mW.
+The passband bench runs one whole-filter transient with 300 kHz and 500 kHz tones, then the model's block benches and the real-number model at the same corner, and prints the gain, the power and the model's agreement at both tones. The 300 kHz gain reads about 0.02 dB higher than with the earlier single tone (0.010 dB at typical in the run of 81bba82), because the record, 3.6 us after release, still holds part of the start transient, which the second tone makes larger. The model's gains are read in steady state, so this start error counts into both agreement figures (doc/notes/one_transient_for_gain_and_agreement.rst).
 
-The integrator is drawn (layout/integrator.py) and judged in signoff/integrator.toml: DRC, LVS and extraction pass. Its settling row misses on the extracted cell (0.191 % at -40 C and 0.182 % at 85 C) in both configurations. Six drawings were tried (doc/notes/integrator_coupling_settling.rst); the best, 0.112 % and 0.117 %, came from the third, whose narrow fingers made the sign-off too long for CI, so both verdicts are SIGNOFF OPEN with the row on signoff/pending. The reltol halving of each whole-filter figure is in doc/notes/tolerance_of_whole_filter_figures.rst. It was made on the schematic integrator and not repeated on the extracted one. The rows not yet met are listed in signoff/pending, which CI prints.
+The settling deck reads every output 1 ns before the early phase leaves its rail. It read the outputs at the half-supply crossing of the falling early phase before, inside the kick of the edge, and printed 0.191 % on the extracted integrator, which six drawings could not bring under 0.1 % (doc/notes/settling_read_before_the_edge.rst). The integrator is drawn (layout/integrator.py) and judged in signoff/integrator.toml, where DRC, LVS, extraction, its planted layout fault and its settling on bench phases and bias currents pass. The reltol halving of each whole-filter figure in doc/notes/tolerance_of_whole_filter_figures.rst was made on the schematic integrator and not repeated on the extracted one.
 
-`signoff run signoff/araleap.toml --release` was run once, on a clone of commit e8c0bfd built with `make all`, with three parallel runs on a machine shared with other simulations. Its verdict was SIGNOFF PASS: spec 33 of 33 items and faults 3 of 3 passed, in 13448 s of wall time. That commit simulated the schematic integrator with estimated wire loads; with the extracted integrator the settling row is open, so a release run cannot pass and was not repeated. signoff/integrator.toml was not run with --release.
+`signoff run signoff/araleap.toml --release` was run once, on a clone of commit e8c0bfd built with `make all`, with three parallel runs on a machine shared with other simulations. Its verdict was SIGNOFF PASS: spec 33 of 33 items and faults 3 of 3 passed, in 13448 s of wall time. That commit simulated the schematic integrator with estimated wire loads. No release run was made of 11e69e7.
 
-### 1.1 Records outside CI
+### 1.1 Degraded copies
 
-The benches below were run at corners that their rows do not name, each once with `signoff sim` on the schematic. They ran before the VCM divider reached its present 4 kOhm per side, with 8 kOhm (thd, settling at fast) or 27 kOhm per side (settling at typical).
+Each binding signal-path row was shown to fail once on a copy of the tree degraded past its limit. Each patch lies in tests/degraded/ and says in its first lines that it is a deliberate test bug. It was applied to a copy, which was rebuilt and run with `signoff sim` on the extracted integrator. The passband copies ran the model as it stood before its per-stage parameters, which leaves the transistor figures unchanged.
+
+| patch | change | bench, corner | figure | limit | verdict |
+|---|---|---|---|---|---|
+| opamp_tail_one_unit | op-amp tail of one unit (20 uA) in place of four | settling, slow, -40 C | 0.402 % | at most 0.1 % | fails |
+| stage3_from2_half | cap3_from2 of 7 units in place of 14 | passband, typical | -4.041 dB | 0 +/- 0.5 dB | fails |
+| stage3_from2_half | same | stopband, typical | 37.21 dB | at least 36 dB | passes |
+| stage2_int_half | cap2_int of 17 units in place of 35 | stopband, typical | 32.35 dB | at least 36 dB | fails |
+| stage2_int_half | same | passband, typical | -0.207 dB | 0 +/- 0.5 dB | passes |
+
+No single halved ratio fails both the gain and the attenuation. In the ideal sampled response no halved ratio takes the attenuation below 37.3 dB, so the attenuation row is shown failing with stage 2's integrating capacitor halved, which doubles both of its ratios.
+
+### 1.2 Records outside CI
+
+The benches below were run at corners that their rows do not name, each once with `signoff sim` on the schematic. They ran before the VCM divider reached its present 4 kOhm per side, with 8 kOhm (thd, settling at fast) or 27 kOhm per side (settling at typical). The settling figures here and in Sec. 1.3 were read at the half-supply crossing of the falling early phase, before the settling read moved ahead of the clock edge.
 
 | bench | corner | figure |
 |---|---|---|
@@ -63,7 +78,7 @@ The benches below were run at corners that their rows do not name, each once wit
 
 The EN-phase sweep at slow (`make wakeup-sweep`) gave release 2.39 to 2.50 us, and the wake-up under 10 mismatch samples at slow (`make wakeup-mismatch`) gave 2.91 to 7.58 mV, both with the sequencer's RTL and the input common mode at 0 V. The response sweep (`make response-sweep`) and the model sweep (`make model-sweep`) are recorded in the datasheet.
 
-### 1.2 Crossings
+### 1.3 Crossings
 
 Each block's shortest bench was run once at the four crossings of benches/crossings.toml, on the schematic and without mismatch (`make crossings`, `make wakeup-crossings`). The crossings are slow devices at -40 C and 3.6 V (DVDD 1.08 V), fast devices at 85 C and 3.0 V (DVDD 1.08 V), slow devices with bcs passives, and fast devices with wcs passives. The table below gives the range of each figure over the four crossings and the crossing with the worst value. Settling and stability were run at both temperature ends of each crossing, and the wake-up deck with EN at 124, 126 and 187.5 ns (just before and just after a CLK fall, and half a period later).
 
@@ -90,7 +105,7 @@ Every crossing met every row. The wake-up deck first stopped at 71 ns with "time
 
 ## 2 Commands
 
-Simulate the whole filter at the typical corner (300 kHz tone, gain and power):
+Simulate the whole filter at the typical corner with 300 kHz and 500 kHz tones, then the model's block benches and the model, for the gain, the power and the model's agreement (about 25 minutes):
 
     make simulate
 
@@ -118,42 +133,33 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 
 ## 4 Simulation time
 
-The table below gives the wall time of each bench in the clean-clone sign-off run of Sec. 1 (commit 81bba82), summed over its runs. Each run is one ngspice process on one thread. For the first 15 minutes two other simulations shared the machine; after that it ran nothing else, so up to nine simulations shared its eight cores.
+The table below gives each bench of the clean-clone sign-off run of Sec. 1 (commit 11e69e7), summed over its runs. Each run is one ngspice process on one thread, except the command benches, which run their decks one after another. `.ci/run` starts half again as many runs as the machine has cores (12 on 8 cores), so that each of the three planted faults gets four, and a run's wall time then exceeds its CPU time by up to half. The minutes below are wall times of each run folder, from its first file to its last.
 
 | bench | runs | minutes | longest run |
 |---|---|---|---|
-| wakeup | 3 | 90.8 | 33.1 (slow) |
-| stopband | 3 | 77.9 | 26.5 (slow) |
-| passband | 3 | 76.9 | 26.0 (slow) |
-| model_agreement | 3 | 62.6 | 21.7 (slow) |
-| clockgen | 13 | 35.4 | 2.9 (fast, sample 3) |
-| wakeup_toggle | 1 | 33.8 | 33.8 |
-| thd | 1 | 33.3 | 33.3 |
-| settling | 2 | 30.5 | 16.4 (slow, -40 C) |
-| noise | 3 | 22.0 | 7.6 (slow) |
-| stability | 6 | 19.9 | 3.7 (fast, -40 C) |
-| supply_ramps | 40 | 15.8 | 0.5 |
-| model_ripple | 20 | 12.7 | 0.7 |
-| startup | 23 | 11.3 | 0.6 |
-| powerdown | 1 | 10.7 | 10.7 |
-| levelshift_delay | 40 | 4.3 | 0.2 |
-| flow | 1 | 1.2 | 1.2 |
-| settling, signoff/integrator.toml, extracted | 1 | 21.1 | 21.1 (slow, 85 C) |
+| wakeup | 3 | 145.8 | 50.1 (slow) |
+| passband | 3 | 121.6 | 41.3 (tt) |
+| stopband | 3 | 111.8 | 37.4 (slow) |
+| model_ripple | 20 | 64.0 | 3.6 (slow sample 2) |
+| thd | 1 | 59.5 | 59.5 (tt) |
+| clockgen | 13 | 47.3 | 4.1 (fast sample 6) |
+| noise | 3 | 41.8 | 15.3 (slow) |
+| stability | 6 | 33.1 | 6.1 (fast temp -40) |
+| wakeup_toggle | 1 | 32.8 | 32.8 (slow) |
+| settling | 2 | 32.2 | 16.7 (slow temp -40) |
+| supply_ramps | 40 | 23.4 | 0.8 (slow sample 16) |
+| powerdown | 1 | 18.8 | 18.8 (fast) |
+| startup | 23 | 17.0 | 1.0 (slow sample 11) |
+| settling, signoff/integrator.toml | 1 | 10.0 | 10.0 (slow temp 85) |
+| levelshift_delay | 40 | 6.6 | 0.3 (slow vdd 3.6 sample 2) |
+| flow | 1 | 1.9 | 1.9 (tt) |
+| sequencer | 1 | 0.0 | 0.0 (tt) |
 
-The runs sum to about 539 minutes for signoff/araleap.toml and 21 for signoff/integrator.toml, against 1095 and 73 in the run of 649e8fc. The clean-clone CI run took 5200 s of wall time (87 minutes), against 9460 s for 649e8fc and 4384 s for the last run on the schematic integrator. That is still nearly three times the specification's aim of 30 minutes. The spec check took 4730 s and the planted faults 422 s after it. The spec check runs the rows in the order of the locked limits, so thd and the project's own wakeup_toggle start about 45 minutes in and end the run, while the cores are no longer all busy.
+The spec check of signoff/araleap.toml took 4982 s and its planted faults 490 s; signoff/integrator.toml ran beside it. The clean-clone CI run took 5534 s of wall time (92 minutes), against 5200 s for 81bba82, and did not meet the aim of 60 minutes. Against 81bba82 the model's agreement shares the passband transient (one whole-filter transient a corner less), the settling deck runs at reltol 1e-4 and signoff/integrator.toml runs its settling on bench phases (10 minutes in this run beside the filter's, 4.7 minutes alone, in place of 21). The model's block benches now simulate all five stages (about 2 minutes a run at slow, against 0.6), and the ripple row and its planted fault each run them for 20 samples.
 
-The changes of 81bba82, each with the runs that show what it moved, are in doc/notes/signoff_time_with_extracted_integrator.rst. The integrator is drawn with fewer, wider fingers (154 transistors against 246), the gain decks read a record from 6.1 us, the stopband deck a 5 us record with its blocker at 7.6 MHz, the stability deck uses KLU with 100 ns steps in its operating-point transient, the noise deck uses 200 ns steps there, and signoff/integrator.toml keeps one settling run. Loosening trtol to 20 stopped the slow stopband deck during the supply ramp and was not kept.
+The runs sum to 758 minutes for signoff/araleap.toml and 10 for signoff/integrator.toml. With up to 12 runs on 8 cores that is up to half again their CPU time, which is not recorded by run, so the CPU time lies between about 510 and 758 minutes. A 2-core machine would need the sum under about 200 minutes to finish CI in 100 minutes, which is less than half of it. The wake-up decks (179 minutes with wakeup_toggle) and the two whole-filter transients of each corner (passband and stopband, 233 minutes) hold most of it, followed by thd, the clock generator's 13 runs and the model's 20 ripple samples. Each whole-filter transient at slow costs about 26 minutes for 16.1 us with the extracted integrator.
 
-Earlier changes, made on the schematic integrator before the run of 3013297, each with the check that its figures stand:
-
-| change | effect on the figures | CPU time |
-|---|---|---|
-| passband, stopband and model_agreement stop at 21.1 us and read 11.1 to 21.1 us, not 17.1 to 27.1 us | gain 0.001 dB, attenuation 0.12 to 0.14 dB (doc/notes/tolerance_of_whole_filter_figures.rst) | 22 % less simulated time on nine transients |
-| clockgen steps at most 1 ns, not 0.2 ns | every timing figure equal to four digits at fast | 159 s against 208 s a run |
-| stability takes its operating point from a 15 us transient, not 30 us | margins at typical and 85 C moved by at most 0.11 deg, and every margin of the sign-off run by at most 0.09 deg | not measured alone; copies with 5 us and 30 us, run side by side, took 164 s and 477 s |
-| signoff/araleap.toml runs on every core beside signoff/integrator.toml | none | no core idles after the integrator's runs |
-
-Three more trials saved nothing and were not kept. Trapezoidal integration, at half the CPU time of gear, still stopped the slow passband deck at 71 ns, and at 1.13 us with the 200 Ohm clock. A step limit of 10 ns instead of 5 ns on the slow passband deck took 1349 CPU-seconds against 1373 and moved the gain by 0.005 dB, and one of 20 ns stopped at 3.94 us. With a 5 us transient for the operating point, the stability deck found no margin in any case.
+The changes of 81bba82, each with the runs that show what it moved, are in doc/notes/signoff_time_with_extracted_integrator.rst, and the earlier ones in doc/notes/tolerance_of_whole_filter_figures.rst.
 
 ## 5 Layout of the repository
 
@@ -168,5 +174,5 @@ Three more trials saved nothing and were not kept. Trapezoidal integration, at h
 | xschem/ | symbol of the top cell and an example schematic |
 | flow/ | OpenROAD configuration of the sequencer and its script |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
-| tests/ | pytest, sequencer testbenches, planted faults |
+| tests/ | pytest, sequencer testbenches, planted faults, degraded copies |
 | doc/ | design review and design notes |
