@@ -185,3 +185,38 @@ The drawn integrator, the model and the signal-path benches were read as built w
      - Weakens the CI plan
      - The budget states the measured cost, the model's agreement shares the passband transient, and the locked rows start the longest benches first.
      - README Sec. 4, with the CPU time of every bench in the clean-clone run.
+
+The findings of the same review that are not built yet are listed below. Each stands in signoff/pending under its own key until its fix lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 12 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Cover, not yet built
+   * - R19
+     - Clock lines run beside the Miller nodes and the two halves of the drawn integrator differ (15 of 17 pairs heavier on the n side), which cost about 10 degrees of differential margin.
+     - Weakens margin
+     - A mirror-half drawing with the clocks in an edge channel (``r19_mirror_drawing``).
+   * - R20
+     - A 1 us AVDD ramp without DVDD left a shifter output at a wrong level until AVDD reached 2.98 to 3.00 V in 16 of 20 samples at slow.
+     - Misses a limit
+     - Supply-ramp rows at 40 ns, 1 us and 10 us with the DVDD pins loaded (``r20_r25_supply_ramp_rest``).
+   * - R21
+     - The wake-up bias figure reads the bias cell's sinks, which move 0.004 %/mV where the op-amp's tail moves 0.43 %/mV, so it cannot fail.
+     - Makes verification wrong
+     - The current that each op-amp draws, read at release and across PRE's fall (``r21_wakeup_bias_read``).
+   * - R22
+     - The common mode at release is one sample at one EN phase against CLK.
+     - Weakens verification
+     - The worst of every phase end from release to the settled window, EN at both clock phases (``r22_wakeup_cm_read``).
+   * - R24
+     - The datasheet lacks the interface an integrator needs (input sampling capacitance, clock input, offset, CMRR, PSRR, group delay).
+     - Misleads a user
+     - A min, typical and max table and an interface section (``r24_datasheet_interface``).
+   * - R25
+     - A capacitor on the detector's sense node lengthens the rest after DVDD loss to 5.12 us at 75 fF.
+     - Misses a limit
+     - The capacitor from senseb to avss, under ``r20_r25_supply_ramp_rest``.

@@ -43,7 +43,7 @@ The table below holds the figures of the specification's rows from a sign-off ru
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer, RTL in Icarus |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow, routed netlist |
 
-Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.32 ns wide, non-overlap gap 2.42 to 3.14 ns (2.40 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples. Both configurations end with SIGNOFF PASS in that run.
+Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.32 ns wide, non-overlap gap 2.42 to 3.14 ns (2.40 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples. Both configurations end with SIGNOFF PASS in that run. signoff/pending still lists, under the project's own keys, the agreement rows not yet shown to fail on a degraded copy and the findings R19 to R22, R24 and R25 of doc/design_review.rst, which are not built yet.
 
 The passband bench runs one whole-filter transient with 300 kHz and 500 kHz tones, then the model's block benches and the real-number model at the same corner, and prints the gain, the power and the model's agreement at both tones. The 300 kHz gain reads about 0.02 dB higher than with the earlier single tone (0.010 dB at typical in the run of 81bba82), because the record, 3.6 us after release, still holds part of the start transient, which the second tone makes larger. The model's gains are read in steady state, so this start error counts into both agreement figures (doc/notes/one_transient_for_gain_and_agreement.rst).
 
