@@ -333,10 +333,13 @@ xstage52 unused51 unused52 unused5h stored5
 * ------------------------------------------------------------------------------
 
 * Stepping fails on the weak DC paths, so the operating point is taken from a
-* 20 us pseudo-transient, which every noise run repeats. Only its end is used:
-* 200 ns steps instead of 50 ns took 44 % less time and left every phase total
-* equal to six digits at tt.
-optran 0 0 0 200n 20u 0
+* pseudo-transient, which every noise run repeats. Only its end is used: 200 ns
+* steps instead of 50 ns took 44 % less time. 8 us in 400 ns steps instead of
+* 20 us in 200 ns then took 4.4 instead of 5.4 minutes at tt on a shared
+* machine, left every phase-1 total equal to six digits, moved the phase-2
+* totals by up to 0.034 % and the output noise from 188.586 to 188.600 uVrms,
+* against a tenth of its margin of 7.9 uVrms.
+optran 0 0 0 400n 8u 0
 op
 
 * Outputs must sit at VCM and the virtual grounds together, within 10 mV.

@@ -11,11 +11,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
 from araleap import measure, wakeup  # noqa: E402
 
-# THD reads harmonics near -100 dBc, so its record starts 6 us after the
-# stopband's, when the filter's start transient has decayed below them
+# THD reads harmonics near -95 dBc, so its record starts 5 us after the
+# stopband's, when the filter's start transient has decayed below them: the
+# record of the clean-clone run of 11e69e7 read -92.14 dB from 16.1 us against
+# -92.15 dB from 17.1 us, and -90.88 dB from 15.1 us.
 RECORD_S = {
     "stopband": measure.STOPBAND_RECORD_S,
-    "thd":      (17.1e-6, 27.1e-6),
+    "thd":      (16.1e-6, 26.1e-6),
 }
 
 # The alias moves about 2.5 dB for each ns of the p1e-to-p2e interval, so the

@@ -17,7 +17,11 @@
 .csparam t_stop={t_stop}
 
 .include ../spice/capacitors.sp
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
+* reltol 1e-3 read 0.001254 % at slow and -40 C against 0.001245 % at 1e-4 in
+* the clean-clone run of 11e69e7, a move of 0.000009 % against a tenth of the
+* margin of about 0.01 %, in 3.5 minutes on a shared machine (design note
+* "Settling read before the clock edge" has the runs at 1e-4).
+.option method=gear reltol=1e-3 vntol=1e-7 abstol=1e-13
 
 * ------------------------------------------------------------------------------
 * Supplies

@@ -13,7 +13,7 @@
 .control
 set xtrtol=7
 save v(clk) v(outp) v(outn) v(inp) v(inn)
-tran 5n 27.1u 0 5n uic
+tran 5n 26.1u 0 5n uic
 let clk = v(clk)
 let outp = v(outp)
 let outn = v(outn)

@@ -12,9 +12,12 @@
 .include ../build/sequencer_cells.sp
 .include harness.sp
 
-* The common mode at release is read to a millivolt, which trapezoidal
-* integration at reltol 1e-3 does not hold between periods.
-.option method=gear reltol=1e-4
+* The common mode at release is read to a millivolt. Trapezoidal integration
+* at reltol 1e-3 let it wander between periods; gear at 1e-3 moved it by
+* 0.10 mV against 1e-4 at slow, a fifth of a tenth of its margin, in under half
+* the CPU time (design note "Wake-up decks at reltol 1e-3 and a shorter
+* settled window").
+.option method=gear reltol=1e-3
 
 * The clock arrives through 200 Ohm, as from an on-chip buffer. Through the
 * harness's 50 Ohm, the slow runs with the sequencer's cells stopped with
@@ -25,7 +28,9 @@
 * with bcs passives stopped at the first CLK edge (71 ns, trouble at CLK or EN).
 cclock_pin  clk 0 200f
 cenable_pin en  0 50f
-.csparam stop_s=6.5u
+* The record ends 0.18 us after the last end of phase 2 in the settled window
+* (release near 2.63 us, window from 1 us after release for 8 periods).
+.csparam stop_s=4.8u
 
 .control
 .include wakeup_record.inc

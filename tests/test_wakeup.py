@@ -11,7 +11,8 @@ from araleap.measure import MeasureError
 PERIOD = 125e-9
 VDD = 3.0
 DVDD = 1.08
-TAU = 0.3e-6
+# settled to e^-5 when the window opens, 1 us after release
+TAU = 0.2e-6
 
 
 def logic(time, edges, high, start_high=False):
@@ -90,7 +91,7 @@ def test_unsettled_window_fails():
 
 def test_short_record_fails():
     with pytest.raises(MeasureError, match="settled window"):
-        wakeup.wakeup(waves(stop=4.5e-6), VDD, DVDD)
+        wakeup.wakeup(waves(stop=4.0e-6), VDD, DVDD)
 
 
 def test_no_release_fails():

@@ -4,7 +4,13 @@
 
 .include ../../spice/switches.sp
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 took 57 instead of 119 CPU-seconds at fast and moved every timing
+* figure by at most 16 ps (the narrowest gap by 13 ps at fast and at fast
+* sample 6, against a tenth of its 0.43 ns margin) and the running current by
+* 0.5 %. The current with EN low is left to the powerdown bench: this deck
+* reads it from capacitive currents at the nA level, which moved from 1.7 to
+* 1.5 nA and from 0.2 to 6.8 nA with the tolerance.
+.option method=gear reltol=1e-3
 
 * ------------------------------------------------------------------------------
 * Switch loads
@@ -247,13 +253,9 @@ end
 * supply current over whole clock periods
 let i_run = -1
 let i_run_d = -1
-let i_off_a = -1
-let i_off_d = -1
 let i_on_a = -1
 meas tran i_run   avg i(vavdd) from=1000n to=3000n
 meas tran i_run_d avg i(vdvdd) from=1000n to=3000n
-meas tran i_off_a avg i(vavdd) from=3375n to=3875n
-meas tran i_off_d avg i(vdvdd) from=3375n to=3875n
 
 * state while en is low, with rst_in and pre_in low
 let low_max  = 0
@@ -302,7 +304,6 @@ let retime_latency_ns     = retime_latency_max*ns
 let retime_crossings      = crossings
 let supply_avdd_ua        = abs(i_run)*1e6
 let supply_dvdd_ua        = abs(i_run_d)*1e6
-let powerdown_ua          = abs(i_off_a + i_off_d)*1e6
 let enable_low_max_v      = low_max
 let enable_high_min_v     = high_min
 let clkd_off_v            = clkd_off_max
@@ -311,7 +312,7 @@ print gap_p1_p2_min_ns gap_p1_p2_max_ns gap_p2_p1_min_ns gap_p2_p1_max_ns
 print width_p1_min_ns width_p2_min_ns lead_p1e_min_ns lead_p2e_min_ns
 print sep_p1e_min_ns sep_p2e_min_ns gap_complement_min_ns edge_max_ns
 print delay_clk_p1_ns retime_error_ns retime_latency_ns retime_crossings
-print supply_avdd_ua supply_dvdd_ua powerdown_ua
+print supply_avdd_ua supply_dvdd_ua
 print enable_low_max_v enable_high_min_v clkd_off_v clkd_on_v
 print gap_min_ns gap_max_ns width_min_ns
 .endc

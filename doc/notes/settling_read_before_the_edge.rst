@@ -54,6 +54,6 @@ Each run is ``signoff sim`` on the extracted integrator at slow (3.0 V).
      -
      - stage 1, phase 2
 
-Halving reltol from 1e-5 to 5e-6 moved the figure by 0.000005 %, and loosening it to 1e-4 moved no figure in its printed digits, against a tenth of the margin of about 0.01 %. The deck now runs at 1e-4 (10.5 against 17 minutes of wall time on a shared machine). The edge kicks read 0.03 to 0.39 mV, differential, against steps of 141 and 198 mV.
+Halving reltol from 1e-5 to 5e-6 moved the figure by 0.000005 %, and loosening it to 1e-4 moved no figure in its printed digits, against a tenth of the margin of about 0.01 %. The deck now runs at 1e-4 (10.5 against 17 minutes of wall time on a shared machine). It was later loosened to 1e-3 to shorten CI: a copy of the slow, -40 C run of the clean-clone run of 11e69e7 at 1e-3 read 0.001254 % against 0.001245 % (3.5 minutes of CPU beside other simulations); the 85 C figure of the next clean-clone run is in the README. The edge kicks read 0.03 to 0.39 mV, differential, against steps of 141 and 198 mV.
 
 The integrator's own deck (benches/blocks/integrator_settling.sp) drives the five integrators from bench phases with the clock generator's timing at slow and -40 C, and from bench bias currents of 20 uA each, so the drawn integrator is the only block of the filter in that run.

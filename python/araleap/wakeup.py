@@ -13,7 +13,11 @@ from araleap.measure import MeasureError, falling_edges, read_waveforms, rising_
 
 STAGES = 5
 EARLY_S = 2e-9
-SETTLED_PERIODS = 16
+# The settled window starts 1 us after release and holds 8 periods. Against
+# 1.5 us and 16 periods it moved no common-mode figure by more than 0.007 mV
+# (design note "Wake-up decks at reltol 1e-3 and a shorter settled window").
+SETTLE_DELAY_S = 1.0e-6
+SETTLED_PERIODS = 8
 
 
 # ------------------------------------------------------------------------------
@@ -41,7 +45,7 @@ def settled(time, values, instants, what, flat):
     return np.mean(samples)
 
 
-def wakeup(waves, vdd, dvdd, settle_delay_s=1.5e-6, cm_flat_v=1e-3, bias_flat=1e-3):
+def wakeup(waves, vdd, dvdd, settle_delay_s=SETTLE_DELAY_S, cm_flat_v=1e-3, bias_flat=1e-3):
     """Release time and the worst common-mode and bias errors at release, judged from the last EN rise."""
     names = ["clk", "en", "rst", "ready"] + [f"cm{k}" for k in range(1, STAGES + 1)] + [f"bias{k}" for k in range(1, STAGES + 1)]
     for name in names:
@@ -92,7 +96,7 @@ def main(argv=None):
     parser.add_argument("--file", default="wakeup.txt", help="wrdata file, relative to SIGNOFF_DIR when set")
     parser.add_argument("--vdd", type=float, required=True, help="AVDD, V")
     parser.add_argument("--dvdd", type=float, required=True, help="DVDD, V")
-    parser.add_argument("--settle-delay", type=float, default=1.5e-6, help="start of the settled window after release, s")
+    parser.add_argument("--settle-delay", type=float, default=SETTLE_DELAY_S, help="start of the settled window after release, s")
     arguments = parser.parse_args(argv)
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
