@@ -13,12 +13,12 @@
 * Three normal cycles after a release at 300 ns keep the deck cheap. The errors
 * still fall with a longer warm-up (design note "Per-stage gain and settling
 * in the real-number model", Sec. 3), so these read high, which moves the
-* model's ripple by under 0.001 dB. A 150 ns stretch, which leaves the long
-* phases over three normal widths as the reader needs, and 1 ns steps, against
-* 200 ns and 0.5 ns, took 55 instead of 75 CPU-seconds at slow, sample 1,
-* moved every error by at most 0.0004 % and the ripple by 0.00001 dB.
+* model's ripple by under 0.001 dB. A 150 ns stretch with 1 ns steps took a
+* quarter less CPU time, but in the clean-clone run of ca56e22 it stopped at
+* slow, sample 2, with "timestep too small" at 12.7 ns (trouble at en), so the
+* deck keeps a 200 ns stretch and 0.5 ns steps.
 .param step_vpp=0.4
-.param stretch_s=150n
+.param stretch_s=200n
 .param normal_cycles=3
 .param release_s=300n
 
@@ -241,7 +241,7 @@ cpin5n o5n avss 1p
 
 .control
 save p1e p2e o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n
-tran 0.1n $&t_stop 0 1n uic
+tran 0.1n $&t_stop 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt p1e p2e o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n

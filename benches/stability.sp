@@ -201,11 +201,11 @@ set cases = ( stage1_phase1 stage1_phase2 stage1_reset1 stage1_reset2 stage2_pha
 * integrating capacitor of stage 5). Against 30 us it moved no margin at
 * typical and 85 C by more than 0.11 deg. Only the end of the transient is
 * used, so its steps may be long: 100 ns steps instead of 10 ns halved the
-* run and moved no margin by more than 0.001 deg at slow and -40 C; 300 ns
-* steps took 2.4 instead of 2.7 minutes there and moved no margin by more than
-* 0.0005 deg. 8 us in 400 ns steps left six of the twelve cases without a
-* common-mode margin, so the length stays.
-optran 0 0 0 300n 15u 0
+* run and moved no margin by more than 0.001 deg at slow and -40 C. 300 ns
+* steps moved no margin at slow and -40 C by more than 0.0005 deg, but in the
+* clean-clone run of ca56e22 the operating point at typical and -40 C stopped
+* with "timestep too small" at stage 2's bias, so the steps stay at 100 ns.
+optran 0 0 0 100n 15u 0
 op
 set dcplot = $curplot
 let precharge_v = v(xstage1_phase1.vcm) - v(xstage1_phase1.xint.vbref)
