@@ -395,26 +395,28 @@ end
 * Sampled noise
 * ------------------------------------------------------------------------------
 
-* Plots are destroyed before each run so that a failed analysis leaves no old
-* total behind. Each run also lists the integrated noise of every device, which
+* Ten points a decade instead of twenty moved the output noise at slow from
+* 155.814 to 155.524 uVrms, against a tenth of its margin of 14 uVrms, in 348
+* CPU-seconds against 438 in the clean-clone run of b2222e2. Plots are destroyed
+* before each run so that a failed analysis leaves no old total behind. Each run also lists the integrated noise of every device, which
 * the post script checks for sign and finiteness.
 echo "quantity phase volts" > noise_totals.txt
 foreach quantity branch11 branch12 branch13 branch21 branch22 branch31 branch32 branch41 branch42 branch51 branch52 held1 held2 held3 held4 held5
   destroy all
-  noise v($quantity) vavdd dec 20 1k 100g 1
+  noise v($quantity) vavdd dec 10 1k 100g 1
   echo "$quantity 1 $&onoise_total" >> noise_totals.txt
   set listing = noise_devices_{$quantity}.txt
   print all > $listing
 end
 foreach quantity stored1 stored2 stored3 stored4 stored5
   destroy all
-  noise v($quantity) vavdd dec 20 1k 100g 1
+  noise v($quantity) vavdd dec 10 1k 100g 1
   echo "$quantity 2 $&onoise_total" >> noise_totals.txt
   set listing = noise_devices_{$quantity}.txt
   print all > $listing
 end
 destroy all
-noise v(rcheck) vavdd dec 20 1k 100g 1
+noise v(rcheck) vavdd dec 10 1k 100g 1
 echo "resistor 0 $&onoise_total" >> noise_totals.txt
 print all > noise_devices_resistor.txt
 .endc

@@ -196,16 +196,17 @@ set cases = ( stage1_phase1 stage1_phase2 stage1_reset1 stage1_reset2 stage2_pha
 * ------------------------------------------------------------------------------
 * Newton and gmin stepping fail on the high-gain loops of the frozen phases at
 * the slow corner, and each failed attempt costs minutes. Every operating
-* point, those of the AC runs too, is therefore a 15 us transient from zero,
-* about four time constants of the slowest bench path (1 MOhm on the 3.45 pF
-* integrating capacitor of stage 5). Against 30 us it moved no margin at
-* typical and 85 C by more than 0.11 deg. Only the end of the transient is
+* point, those of the AC runs too, is therefore a 12 us transient from zero,
+* three and a half time constants of the slowest bench path (1 MOhm on the
+* 3.45 pF integrating capacitor of stage 5). 15 us against 30 us moved no
+* margin at typical and 85 C by more than 0.11 deg, and 12 us against 15 us
+* none at slow and -40 C by more than 0.099 deg (run of b2222e2). Only the end of the transient is
 * used, so its steps may be long: 100 ns steps instead of 10 ns halved the
 * run and moved no margin by more than 0.001 deg at slow and -40 C. 300 ns
 * steps moved no margin at slow and -40 C by more than 0.0005 deg, but in the
 * clean-clone run of ca56e22 the operating point at typical and -40 C stopped
 * with "timestep too small" at stage 2's bias, so the steps stay at 100 ns.
-optran 0 0 0 100n 15u 0
+optran 0 0 0 100n 12u 0
 op
 set dcplot = $curplot
 let precharge_v = v(xstage1_phase1.vcm) - v(xstage1_phase1.xint.vbref)

@@ -31,7 +31,10 @@
 .csparam t_stop={t_stop}
 
 .include ../../spice/capacitors.sp
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
+* reltol 1e-3 read 0.000849 % at slow and 85 C against 0.000841 % at 1e-4 in
+* the clean-clone run of b2222e2, against a tenth of the margin of about
+* 0.01 %, in 197 CPU-seconds alone (that run's spec check took 563 s).
+.option method=gear reltol=1e-3 vntol=1e-7 abstol=1e-13
 
 * ------------------------------------------------------------------------------
 * Stretched phases
