@@ -132,6 +132,9 @@ The figures below come from the runs listed in this table. Every run simulated t
    * - G
      - ``.ci/run`` on a clean clone of commit 11e69e7 (2026-12-25), both sign-off configurations, with the passband bench's two tones and the settling read before the clock edge
      - as A
+   * - H
+     - ``.ci/run`` on a clean clone of commit 5e97857 (2026-12-25), both sign-off configurations, with the wake-up, clock generator, settling, noise, stability and THD decks at the tolerances and records of the design note "CI brought under an hour"
+     - as A
    * - B
      - ``.ci/run`` on a clean clone of commit 3013297, with the schematic integrator
      - schematic
@@ -180,7 +183,7 @@ The table gives every row of the specification with its limit and its figure at 
      -
      - 0.00125 %, 0.00107 %
      -
-     - extracted, G
+     - extracted, H
    * - Same, schematic integrator
      -
      -
@@ -192,19 +195,19 @@ The table gives every row of the specification with its limit and its figure at 
      - 2.503 us
      - 2.503 us
      - 2.502 us
-     - extracted, A
+     - extracted, H
    * - Output common mode at release
      - at most 10 mV
      - 2.92 mV
-     - 4.85 mV
-     - 1.42 mV
-     - extracted, A
+     - 4.94 mV
+     - 1.45 mV
+     - extracted, H
    * - Bias current at release
      - at most 1 %
-     - 8e-6 %
+     - 9e-6 %
      - 2e-5 %
      - 2e-6 %
-     - extracted, A
+     - extracted, H
    * - Active power
      - at most 18 mW, typical
      - 14.40 mW
@@ -261,16 +264,16 @@ The table gives every row of the specification with its limit and its figure at 
      - routed netlist, A
    * - In-band output noise (stretch, estimate from .noise)
      - at most 300 uVrms
-     - 189 uVrms
+     - 188 uVrms
      - 156 uVrms
-     - 221 uVrms
-     - extracted, A
+     - 220 uVrms
+     - extracted, H
    * - THD, 400 mVpp at 100 kHz (stretch)
      - at most -50 dB, typical
-     - -92.2 dB
+     - -92.1 dB
      -
      -
-     - extracted, A
+     - extracted, H
 
 Figures in parentheses lie at corners that the row does not hold. Every row is met with the extracted integrator in the whole filter. The settling error of run A (0.191 % and 0.182 %) was read inside the kick of the clock edge, and run G reads every output 1 ns before the early phase leaves its rail.
 
@@ -381,6 +384,6 @@ While EN is low every current source is off, the VCM divider is open, the clock 
 8 Noise and distortion
 ======================
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The in-band output noise is therefore an estimate. Each phase's network is analysed with .noise, and the two are combined as a sampled estimate. The estimate is 189 uVrms at typical, 156 uVrms at slow and 221 uVrms at fast (run A), against the stretch limit of 300 uVrms.
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The in-band output noise is therefore an estimate. Each phase's network is analysed with .noise, and the two are combined as a sampled estimate. The estimate is 188 uVrms at typical, 156 uVrms at slow and 220 uVrms at fast (run H), against the stretch limit of 300 uVrms.
 
-The total harmonic distortion of a 400 mVpp tone at 100 kHz is -92.2 dB at typical (run A). Its harmonics lie near -95 dBc, where the simulator's own error is of about the same size. Halving reltol moved the figure by 0.7 dB, in a run on the schematic integrator.
+The total harmonic distortion of a 400 mVpp tone at 100 kHz is -92.1 dB at typical (run H). Its harmonics lie near -95 dBc, where the simulator's own error is of about the same size. Halving reltol moved the figure by 0.7 dB, in a run on the schematic integrator.

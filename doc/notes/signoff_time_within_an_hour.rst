@@ -36,6 +36,15 @@ The machine's eight cores do not give eight times one core's speed. Eight copies
    * - thd reads 16.1 to 26.1 us and stops there, instead of 17.1 to 27.1 us
      - the record of the run of 11e69e7, read again
      - -92.14 against -92.15 dB; from 15.1 us it would read -90.88 dB
+   * - noise at ten points a decade instead of twenty
+     - copy of the slow run of b2222e2: 348 against 438 CPU-seconds
+     - output noise 155.524 against 155.814 uVrms (a tenth of the margin is 14 uVrms)
+   * - stability: operating-point transient of 12 us instead of 15 us, still in 100 ns steps
+     - copy of the slow, -40 C run of b2222e2
+     - no margin moved by more than 0.099 deg (a tenth of the smallest margin is 1.1 deg)
+   * - settling of signoff/integrator.toml at reltol 1e-3 instead of 1e-4
+     - copy of its slow, 85 C run of b2222e2: 197 CPU-seconds alone
+     - 0.000849 % against 0.000841 %
 
 3 Trials not kept
 -----------------
@@ -50,4 +59,4 @@ The machine's eight cores do not give eight times one core's speed. Eight copies
 4 Result
 --------
 
-The clean-clone CI run of ca56e22 took 3133 s, with the spec check in 2589 s, but two runs stopped (section 3) and signoff/araleap.toml failed. With both trials undone, the clean-clone CI run of b2222e2 is recorded in the README (Sec. 4).
+The clean-clone CI run of ca56e22 took 3133 s, with the spec check in 2589 s, but two runs stopped (section 3) and signoff/araleap.toml failed. With both trials undone, the clean-clone CI run of b2222e2 passed (SIGNOFF PASS for both configurations) in 3864 s: 3190 s for the spec check and 610 s for the planted faults, which shared the machine with copies of decks for section 2. Its runs took about a quarter more CPU time than the same runs of ca56e22. The machine itself had slowed: the model's settling deck of section 1, alone on an otherwise idle machine, took 71 s before these runs and 118 s two hours later. The CI run of the commit after it, with the last three changes of section 2, is recorded in the README (Sec. 4).

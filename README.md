@@ -17,7 +17,7 @@ The filter simulates a doubly terminated LC ladder with 10 % reflection (0.044 d
 
 ## 1 Results
 
-The table below holds the figures of the specification's rows from a sign-off run of this design on a clean clone (`.ci/run` of commit 11e69e7, 2026-12-25). Every deck with an integrator simulates its extracted netlist (Magic's capacitance with coupling, from layout/integrator.py). The bias cell, clock generator, level shifters and capacitor arrays are schematic with junction areas and estimated wire loads, and the sequencer runs as standard cells in the wake-up and power-down decks. A row that says "schematic" comes from the earlier run of commit 3013297 with the schematic integrator.
+The table below holds the figures of the specification's rows from a sign-off run of this design on a clean clone (`.ci/run` of commit 5e97857, 2026-12-25). Every deck with an integrator simulates its extracted netlist (Magic's capacitance with coupling, from layout/integrator.py). The bias cell, clock generator, level shifters and capacitor arrays are schematic with junction areas and estimated wire loads, and the sequencer runs as standard cells in the wake-up and power-down decks. A row that says "schematic" comes from the earlier run of commit 3013297 with the schematic integrator.
 
 | row | limit | typical | slow | fast | bench, view |
 |---|---|---|---|---|---|
@@ -28,9 +28,9 @@ The table below holds the figures of the specification's rows from a sign-off ru
 | model against transistors at 300 kHz | at most 0.3 dB | 0.020 dB | 0.027 dB | 0.020 dB | passband, model and extracted |
 | model against transistors at 500 kHz | at most 0.1 dB | 0.043 dB | 0.051 dB | 0.044 dB | passband, model and extracted |
 | release after EN | at most 3 us | 2.503 us | 2.503 us | 2.502 us | wakeup, extracted, sequencer in cells |
-| output common mode at release | at most 10 mV | 2.92 mV | 4.85 mV | 1.42 mV | wakeup, extracted |
-| bias current at release | at most 1 % | 8e-06 % | 2e-05 % | 2e-06 % | wakeup, extracted |
-| release, common mode and bias after EN fell mid-count | 3 us, 10 mV, 1 %, slow | | 2.503 us, 4.85 mV, 2e-05 % | | wakeup_toggle, extracted, sequencer in cells |
+| output common mode at release | at most 10 mV | 2.92 mV | 4.94 mV | 1.45 mV | wakeup, extracted |
+| bias current at release | at most 1 % | 9e-06 % | 2e-05 % | 2e-06 % | wakeup, extracted |
+| release, common mode and bias after EN fell mid-count | 3 us, 10 mV, 1 %, slow | | 2.503 us, 4.93 mV, 2e-05 % | | wakeup_toggle, extracted, sequencer in cells |
 | active power | at most 18 mW, typical | 14.40 mW | (9.78 mW) | (21.24 mW) | passband, extracted |
 | power-down current, sequencer cells included | at most 2 uA, fast | | | 0.376 uA | powerdown, extracted, sequencer in cells |
 | settling error, stages 1 and 5, -40 C and 85 C | at most 0.1 %, slow | | 0.00125 %, 0.00107 % | | settling, extracted |
@@ -39,17 +39,17 @@ The table below holds the figures of the specification's rows from a sign-off ru
 | common-mode phase margin, -40 C and 85 C | at least 45 deg | 65.3, 64.7 deg | 67.1, 66.6 deg | 63.2, 62.5 deg | stability, extracted |
 | bias start-up to 1 % | at most 2 us | 0.125 us | 0.134 us | 0.118 us | startup, schematic bias cell |
 | THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -92.1 dB | | | thd, extracted |
-| in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 189 uVrms | 156 uVrms | 221 uVrms | noise, extracted |
+| in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 188 uVrms | 156 uVrms | 220 uVrms | noise, extracted |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer, RTL in Icarus |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow, routed netlist |
 
-Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.32 ns wide, non-overlap gap 2.42 to 3.14 ns (2.40 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples. Both configurations end with SIGNOFF PASS in that run. signoff/pending still lists, under the project's own keys, the agreement rows not yet shown to fail on a degraded copy and the findings R19 to R22, R24 and R25 of doc/design_review.rst, which are not built yet.
+Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.32 ns wide, non-overlap gap 2.41 to 3.16 ns (2.39 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples. Both configurations end with SIGNOFF PASS in that run. signoff/pending still lists, under the project's own keys, the agreement rows not yet shown to fail on a degraded copy, the wake-up decks' halved-reltol run, which stopped (design note "Wake-up decks at reltol 1e-3 and a shorter settled window"), and the findings R19 to R22, R24 and R25 of doc/design_review.rst, which are not built yet. The settling, wake-up, clock generator, noise, stability and THD decks run with the tolerances and records of the design note "CI brought under an hour"; every figure that they moved is listed there.
 
 The passband bench runs one whole-filter transient with 300 kHz and 500 kHz tones, then the model's block benches and the real-number model at the same corner, and prints the gain, the power and the model's agreement at both tones. The 300 kHz gain reads about 0.02 dB higher than with the earlier single tone (0.010 dB at typical in the run of 81bba82), because the record, 3.6 us after release, still holds part of the start transient, which the second tone makes larger. The model's gains are read in steady state, so this start error counts into both agreement figures (doc/notes/one_transient_for_gain_and_agreement.rst).
 
 The settling deck reads every output 1 ns before the early phase leaves its rail. It read the outputs at the half-supply crossing of the falling early phase before, inside the kick of the edge, and printed 0.191 % on the extracted integrator, which six drawings could not bring under 0.1 % (doc/notes/settling_read_before_the_edge.rst). The integrator is drawn (layout/integrator.py) and judged in signoff/integrator.toml, where DRC, LVS, extraction, its planted layout fault and its settling on bench phases and bias currents pass. The reltol halving of each whole-filter figure in doc/notes/tolerance_of_whole_filter_figures.rst was made on the schematic integrator and not repeated on the extracted one.
 
-`signoff run signoff/araleap.toml --release` was run once, on a clone of commit e8c0bfd built with `make all`, with three parallel runs on a machine shared with other simulations. Its verdict was SIGNOFF PASS: spec 33 of 33 items and faults 3 of 3 passed, in 13448 s of wall time. That commit simulated the schematic integrator with estimated wire loads. No release run was made of 11e69e7.
+`signoff run signoff/araleap.toml --release` was run once, on a clone of commit e8c0bfd built with `make all`, with three parallel runs on a machine shared with other simulations. Its verdict was SIGNOFF PASS: spec 33 of 33 items and faults 3 of 3 passed, in 13448 s of wall time. That commit simulated the schematic integrator with estimated wire loads. No release run was made of 11e69e7 or 5e97857.
 
 ### 1.1 Degraded copies
 
@@ -133,33 +133,36 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 
 ## 4 Simulation time
 
-The table below gives each bench of the clean-clone sign-off run of Sec. 1 (commit 11e69e7), summed over its runs. Each run is one ngspice process on one thread, except the command benches, which run their decks one after another. `.ci/run` starts half again as many runs as the machine has cores (12 on 8 cores), so that each of the three planted faults gets four, and a run's wall time then exceeds its CPU time by up to half. The minutes below are wall times of each run folder, from its first file to its last.
+The table below gives the CPU time of each bench in the clean-clone sign-off run of Sec. 1 (commit 5e97857), summed over its runs. It was read from /proc every 2 s for each simulator process of the run, so a process that ended sooner may be missed (the sequencer and flow benches are not in it). Each run is one ngspice process on one thread; a command bench runs its decks one after another. `.ci/run` starts half again as many runs as the machine has cores (12 on 8), so that each of the three planted faults gets four.
 
-| bench | runs | minutes | longest run |
+| bench | runs | CPU minutes | longest run, CPU minutes |
 |---|---|---|---|
-| wakeup | 3 | 145.8 | 50.1 (slow) |
-| passband | 3 | 121.6 | 41.3 (tt) |
-| stopband | 3 | 111.8 | 37.4 (slow) |
-| model_ripple | 20 | 64.0 | 3.6 (slow sample 2) |
-| thd | 1 | 59.5 | 59.5 (tt) |
-| clockgen | 13 | 47.3 | 4.1 (fast sample 6) |
-| noise | 3 | 41.8 | 15.3 (slow) |
-| stability | 6 | 33.1 | 6.1 (fast temp -40) |
-| wakeup_toggle | 1 | 32.8 | 32.8 (slow) |
-| settling | 2 | 32.2 | 16.7 (slow temp -40) |
-| supply_ramps | 40 | 23.4 | 0.8 (slow sample 16) |
-| powerdown | 1 | 18.8 | 18.8 (fast) |
-| startup | 23 | 17.0 | 1.0 (slow sample 11) |
-| settling, signoff/integrator.toml | 1 | 10.0 | 10.0 (slow temp 85) |
-| levelshift_delay | 40 | 6.6 | 0.3 (slow vdd 3.6 sample 2) |
-| flow | 1 | 1.9 | 1.9 (tt) |
-| sequencer | 1 | 0.0 | 0.0 (tt) |
+| passband | 3 | 73.3 | 25.0 (slow) |
+| stopband | 3 | 67.3 | 22.8 (slow) |
+| model_ripple | 20 | 39.0 | 2.2 (slow sample 10) |
+| planted fault coupling_over_wrong_node (the ripple row's 20 samples again) | 20 | 35.7 | |
+| thd | 1 | 34.9 | 34.9 (tt) |
+| wakeup | 3 | 33.5 | 11.6 (slow) |
+| noise | 3 | 23.0 | 8.5 (slow) |
+| clockgen | 13 | 21.2 | 1.8 (fast sample 1) |
+| stability | 6 | 18.8 | 3.6 (fast, -40 C) |
+| supply_ramps | 40 | 17.1 | 0.5 (fast sample 17) |
+| startup | 23 | 12.6 | 0.7 (slow sample 1) |
+| wakeup_toggle | 1 | 12.2 | 12.2 (slow) |
+| powerdown | 1 | 10.6 | 10.6 (fast) |
+| settling | 2 | 10.4 | 5.4 (slow, -40 C) |
+| settling, signoff/integrator.toml | 1 | 4.3 | 4.3 (slow, 85 C) |
+| levelshift_delay | 40 | 3.3 | 0.1 |
+| planted fault clock_lead_resistor_short | 3 | 3.2 | |
+| command benches' own Python and model runs | | 2.1 | |
 
-The spec check of signoff/araleap.toml took 4982 s and its planted faults 490 s; signoff/integrator.toml ran beside it. The clean-clone CI run took 5534 s of wall time (92 minutes), against 5200 s for 81bba82, and did not meet the aim of 60 minutes. Against 81bba82 the model's agreement shares the passband transient (one whole-filter transient a corner less), the settling deck runs at reltol 1e-4 and signoff/integrator.toml runs its settling on bench phases (10 minutes in this run beside the filter's, 4.7 minutes alone, in place of 21). The model's block benches now simulate all five stages (about 2 minutes a run at slow, against 0.6), and the ripple row and its planted fault each run them for 20 samples.
+The runs sum to 423 CPU-minutes. The clean-clone CI run took 3857 s of wall time (64 minutes): 3208 s for the spec check of signoff/araleap.toml, 572 s for its planted faults, and signoff/integrator.toml beside them. Both configurations ended with SIGNOFF PASS. That misses the aim of 60 minutes.
 
-The runs sum to 758 minutes for signoff/araleap.toml and 10 for signoff/integrator.toml. With up to 12 runs on 8 cores that is up to half again their CPU time, which is not recorded by run, so the CPU time lies between about 510 and 758 minutes. A 2-core machine would need the sum under about 200 minutes to finish CI in 100 minutes, which is less than half of it. The wake-up decks (179 minutes with wakeup_toggle) and the two whole-filter transients of each corner (passband and stopband, 233 minutes) hold most of it, followed by thd, the clock generator's 13 runs and the model's 20 ripple samples. Each whole-filter transient at slow costs about 26 minutes for 16.1 us with the extracted integrator.
+The machine ran slower during this run than earlier that day: the model's settling deck, alone on an otherwise idle machine, took 71 s before these runs and 118 s two hours later. The clean-clone run of ca56e22, on the faster machine and with the same decks except two that stopped there (design note "CI brought under an hour", Sec. 3), summed 332 CPU-minutes and took 3133 s, 2589 s of them for the spec check. The run of b2222e2 between them took 3864 s with 419 CPU-minutes. Against 11e69e7 (5534 s, 758 run-minutes of wall time), the wake-up decks now take 46 CPU-minutes with wakeup_toggle, against 179 run-minutes of wall time then. In this run thd, the longest single run, ended 51 minutes into the spec check and wakeup_toggle, which starts after the specification's rows, 53 minutes in.
 
-The changes of 81bba82, each with the runs that show what it moved, are in doc/notes/signoff_time_with_extracted_integrator.rst, and the earlier ones in doc/notes/tolerance_of_whole_filter_figures.rst.
+A 2-core machine would need the sum under about 200 minutes to finish CI in 100 minutes; at 423 (or 332 on the faster machine) it would take about 210 (or 170) minutes. The three whole-filter transients of passband, stopband and thd hold 176 of the 423 minutes, 1.3 to 1.6 CPU-minutes per simulated microsecond with the extracted integrator; the model's block decks for the ripple row and its planted fault hold 75; the wake-up decks 46; the remainder is spread over the block benches and their mismatch samples. The whole-filter cost is set by the clock edges: about 230 of the 260 time points of each clock period lie within 10 ns of its two edges.
+
+The changes of this round, each with the runs that show what it moved, are in the design notes "CI brought under an hour" and "Wake-up decks at reltol 1e-3 and a shorter settled window"; the earlier ones are in doc/notes/signoff_time_with_extracted_integrator.rst and doc/notes/tolerance_of_whole_filter_figures.rst.
 
 ## 5 Layout of the repository
 
