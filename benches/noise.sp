@@ -397,9 +397,10 @@ end
 
 * Ten points a decade instead of twenty moved the output noise at slow from
 * 155.814 to 155.524 uVrms, against a tenth of its margin of 14 uVrms, in 348
-* CPU-seconds against 438 in the clean-clone run of b2222e2. Plots are destroyed
-* before each run so that a failed analysis leaves no old total behind. Each run also lists the integrated noise of every device, which
-* the post script checks for sign and finiteness.
+* CPU-seconds against 438 in the clean-clone run of b2222e2. Plots are
+* destroyed before each run so that a failed analysis leaves no old total
+* behind. Each run also lists the integrated noise of every device, which the
+* post script checks for sign and finiteness.
 echo "quantity phase volts" > noise_totals.txt
 foreach quantity branch11 branch12 branch13 branch21 branch22 branch31 branch32 branch41 branch42 branch51 branch52 held1 held2 held3 held4 held5
   destroy all

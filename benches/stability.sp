@@ -200,12 +200,13 @@ set cases = ( stage1_phase1 stage1_phase2 stage1_reset1 stage1_reset2 stage2_pha
 * three and a half time constants of the slowest bench path (1 MOhm on the
 * 3.45 pF integrating capacitor of stage 5). 15 us against 30 us moved no
 * margin at typical and 85 C by more than 0.11 deg, and 12 us against 15 us
-* none at slow and -40 C by more than 0.099 deg (run of b2222e2). Only the end of the transient is
-* used, so its steps may be long: 100 ns steps instead of 10 ns halved the
-* run and moved no margin by more than 0.001 deg at slow and -40 C. 300 ns
-* steps moved no margin at slow and -40 C by more than 0.0005 deg, but in the
-* clean-clone run of ca56e22 the operating point at typical and -40 C stopped
-* with "timestep too small" at stage 2's bias, so the steps stay at 100 ns.
+* none at slow and -40 C by more than 0.099 deg (run of b2222e2). Only the end
+* of the transient is used, so its steps may be long: 100 ns steps instead of
+* 10 ns halved the run and moved no margin by more than 0.001 deg at slow and
+* -40 C. 300 ns steps moved no margin at slow and -40 C by more than
+* 0.0005 deg, but in the clean-clone run of ca56e22 the operating point at
+* typical and -40 C stopped with "timestep too small" at stage 2's bias, so
+* the steps stay at 100 ns.
 optran 0 0 0 100n 12u 0
 op
 set dcplot = $curplot

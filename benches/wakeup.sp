@@ -12,12 +12,12 @@
 .include ../build/sequencer_cells.sp
 .include harness.sp
 
-* The common mode at release is read to a millivolt. Trapezoidal integration
-* at reltol 1e-3 let it wander between periods; gear at 1e-3 moved it by
-* 0.10 mV against 1e-4 at slow, a fifth of a tenth of its margin, in under half
-* the CPU time (design note "Wake-up decks at reltol 1e-3 and a shorter
-* settled window").
-.option method=gear reltol=1e-3
+* The common mode at release is read to a millivolt. The deck keeps the
+* harness's gear integration at reltol 1e-3: trapezoidal integration at 1e-3
+* let it wander between periods, while gear at 1e-3 moved it by 0.10 mV against
+* 1e-4 at slow, a fifth of a tenth of its margin, with 2.4 times fewer time
+* points (design note "Wake-up decks at reltol 1e-3 and a shorter settled
+* window").
 
 * The clock arrives through 200 Ohm, as from an on-chip buffer. Through the
 * harness's 50 Ohm, the slow runs with the sequencer's cells stopped with

@@ -253,7 +253,6 @@ end
 * supply current over whole clock periods
 let i_run = -1
 let i_run_d = -1
-let i_on_a = -1
 meas tran i_run   avg i(vavdd) from=1000n to=3000n
 meas tran i_run_d avg i(vdvdd) from=1000n to=3000n
 
