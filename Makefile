@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all capacitors rtl sequencer-cells layout layout-png test simulate signoff crossings wakeup-crossings wakeup-sweep wakeup-mismatch response-sweep wakeup-record plots model-sweep clean
+.PHONY: all capacitors rtl sequencer-cells layout layout-png test simulate signoff crossings wakeup-crossings wakeup-sweep wakeup-mismatch response-sweep wakeup-record plots model-sweep onset-study clean
 
 all: capacitors rtl sequencer-cells layout
 
@@ -98,6 +98,8 @@ EN_PHASES := 124n,126n,187.5n
 wakeup-crossings: all
 	signoff sim benches/crossings.toml wakeup --corner $(CROSSINGS) --at enable_s=$(EN_PHASES) -j $(CORES) --out build/records/wakeup_crossings
 
+# At slow the wakeup bench also runs the wake-up after EN fell mid-count
+# (benches/wakeup.py), so the sweep and the mismatch record print its figures too.
 wakeup-sweep: all
 	signoff sim signoff/araleap.toml wakeup --corner slow --at enable_s=$(ENABLES) -j $(CORES) --out build/records/wakeup_sweep
 
@@ -111,6 +113,12 @@ model-sweep: all
 response-sweep: all
 	signoff sim benches/records.toml response --corner tt --at tone_set=1,2,3,4 -j 2 --out build/records/response
 	$(PYTHON) -m araleap.response table build/records/response/spec/response --out build/records/response_tt.csv
+
+# start-transient errors of the tone records, from the model (no transistors)
+onset-study:
+	mkdir -p build/records
+	$(PYTHON) -m araleap.onset --work build/records/onset > build/records/onset.txt
+	cat build/records/onset.txt
 
 wakeup-record: all
 	signoff sim signoff/araleap.toml wakeup --corner tt --out build/records/wakeup_tt

@@ -46,12 +46,19 @@ renable enable_source en 1k
 * Differential source, three tones, 1 kOhm per side
 * ------------------------------------------------------------------------------
 * The input common mode ramps with AVDD to VCM, as the preceding stage's would.
-vinp1 inp    inp_a 0 sin(0 {tone1_vpp/4} {tone1_hz})
-vinp2 inp_a  inp_b 0 sin(0 {tone2_vpp/4} {tone2_hz})
-vinp3 inp_b  incm  0 sin(0 {tone3_vpp/4} {tone3_hz})
-vinn1 inn    inn_a 0 sin(0 {-tone1_vpp/4} {tone1_hz})
-vinn2 inn_a  inn_b 0 sin(0 {-tone2_vpp/4} {tone2_hz})
-vinn3 inn_b  incm  0 sin(0 {-tone3_vpp/4} {tone3_hz})
+* The tones start at tone_on_s with zero phase and rise over tone_rise_s along
+* the integral of a Blackman window, whose first two derivatives are
+* continuous, so that they barely ring the poles near the band edge. A deck
+* that sets no onset runs them from t = 0 at full amplitude, as sine sources.
+.param tone_on_s=0 tone_rise_s=1p
+.func blackman_rise(x) {x <= 0 ? 0 : x >= 1 ? 1 : x - sin(2*pi*x)/(1.68*pi) + sin(4*pi*x)/(21*pi)}
+.func tone(vpp, hz) {vpp/4 * blackman_rise((time - tone_on_s)/tone_rise_s) * sin(2*pi*hz*(time - tone_on_s))}
+binp1 inp   inp_a v = tone(tone1_vpp, tone1_hz)
+binp2 inp_a inp_b v = tone(tone2_vpp, tone2_hz)
+binp3 inp_b incm  v = tone(tone3_vpp, tone3_hz)
+binn1 inn   inn_a v = -tone(tone1_vpp, tone1_hz)
+binn2 inn_a inn_b v = -tone(tone2_vpp, tone2_hz)
+binn3 inn_b incm  v = -tone(tone3_vpp, tone3_hz)
 vincm incm   0     pwl(0 0 {supply_ramp_s} {vdd/2})
 rinp inp pin_inp 1k
 rinn inn pin_inn 1k

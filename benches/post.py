@@ -9,23 +9,25 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
-from araleap import measure, wakeup  # noqa: E402
+from araleap import measure  # noqa: E402
 
-# THD reads harmonics near -95 dBc, so its record starts 5 us after the
-# stopband's, when the filter's start transient has decayed below them: the
-# record of the clean-clone run of 11e69e7 read -92.14 dB from 16.1 us against
-# -92.15 dB from 17.1 us, and -90.88 dB from 15.1 us.
+# THD reads harmonics near -95 dBc, so its record starts 10.5 us after the
+# integrators' release, when the ringing that the release kicks off no longer
+# moves them by more than about a decibel (benches/thd.sp).
 RECORD_S = {
     "stopband": measure.STOPBAND_RECORD_S,
-    "thd":      (16.1e-6, 26.1e-6),
+    "thd":      (13.1e-6, 23.1e-6),
 }
+
+# every tone of the stopband's source, fitted together
+STOPBAND_TONES = ["--tones", "200e3,1.2e6,7.6e6"]
 
 # The alias moves about 2.5 dB for each ns of the p1e-to-p2e interval, so the
 # interval is printed beside it.
 FIGURES = {
     "stopband": [
-        ["attenuation", "--tone", "200e3", "--second", "1.2e6", "--name", "attenuation_db"],
-        ["gain", "--tone", "7.6e6", "--name", "alias_db"],
+        ["attenuation", "--tone", "200e3", "--second", "1.2e6", "--name", "attenuation_db", *STOPBAND_TONES],
+        ["gain", "--tone", "7.6e6", "--name", "alias_db", *STOPBAND_TONES],
         ["interval", "--first", "p1e", "--second", "p2e", "--name", "p1e_to_p2e_ns"],
     ],
     "thd": [
@@ -34,19 +36,7 @@ FIGURES = {
 }
 
 
-def wakeup_figures():
-    supplies = []
-    for name in ("SIGNOFF_VDD", "SIGNOFF_DVDD"):
-        if name not in os.environ:
-            print(f"post: {name} is not set", file=sys.stderr)
-            return 1
-        supplies.append(os.environ[name])
-    return wakeup.main(["--vdd", supplies[0], "--dvdd", supplies[1]])
-
-
 def main(bench):
-    if bench.startswith("wakeup"):
-        return wakeup_figures()
     if bench not in FIGURES:
         print(f"post: no figures for bench {bench}", file=sys.stderr)
         return 1

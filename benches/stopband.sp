@@ -16,6 +16,16 @@
 * has whole cycles in a 5 us record. The reference's second harmonic also lies
 * there, but about 80 dB below the blocker's alias.
 
+* Onset
+* All three tones start with zero phase at 2.75 us, just after the
+* integrators' release (near 2.6 us), and reach full amplitude at 6.75 us.
+* The 1.2 MHz output lies near -57 dB, where the ringing of the poles near the
+* band edge after a start still counts: with the tones running from t = 0 the
+* filter's sampled-data model read the attenuation 0.45 dB high from 11.1 us,
+* and with this onset and the Hann-weighted fit of post.py within 0.1 dB from
+* 9.1 us (design note "Tone onset and Hann-weighted reads").
+.param tone_on_s=2.75u tone_rise_s=4u
+
 * Early phases
 * Stage 1 samples its two input plates half a period apart, so the alias
 * moves with the interval from the p1e fall to the p2e fall. Both phases are
@@ -24,7 +34,7 @@
 .control
 set xtrtol=7
 save v(clk) v(outp) v(outn) v(inp) v(inn) v(xdut.p1e) v(xdut.p2e)
-tran 5n 16.1u 0 5n uic
+tran 5n 14.1u 0 5n uic
 let clk = v(clk)
 let outp = v(outp)
 let outn = v(outn)

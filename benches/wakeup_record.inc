@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* wakeup_record.inc : wake-up transient and its record for post.py
+* wakeup_record.inc : wake-up transient and its record for benches/wakeup.py
 * ------------------------------------------------------------------------------
 
 save v(clk) v(en) v(xdut.rst) v(ready) v(xdut.pre_d) v(xdut.rst_d)

@@ -28,13 +28,13 @@ def run(path, *words):
 
 
 def test_gain_of_half_is_minus_six_db(tmp_path, capsys):
-    assert run(waveform_file(tmp_path / "w.txt"), "gain", "--tone", "300e3", "--name", "gain_db") == 0
+    assert run(waveform_file(tmp_path / "w.txt"), "gain", "--tone", "300e3", "--tones", "300e3", "--name", "gain_db") == 0
     value = float(capsys.readouterr().out.split("=")[1])
     assert value == pytest.approx(-6.02, abs=0.01)
 
 
 def test_gain_above_unity_is_positive(tmp_path, capsys):
-    run(waveform_file(tmp_path / "w.txt", output_gain=2.0), "gain", "--tone", "300e3", "--name", "gain_db")
+    run(waveform_file(tmp_path / "w.txt", output_gain=2.0), "gain", "--tone", "300e3", "--tones", "300e3", "--name", "gain_db")
     assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(6.02, abs=0.01)
 
 
@@ -52,14 +52,14 @@ def test_attenuation_in_both_orders(tmp_path, capsys, first, second):
     # unequal tones in either order give opposite signs of the same magnitude
     tones = ((300e3, 0.05), (1.2e6, 0.05))
     waveform_file(tmp_path / "w.txt", output_gain=1.0, source_tones=tones, output_tones=((300e3, first), (1.2e6, second)))
-    run(tmp_path / "w.txt", "attenuation", "--tone", "300e3", "--second", "1.2e6", "--name", "attenuation_db")
+    run(tmp_path / "w.txt", "attenuation", "--tone", "300e3", "--second", "1.2e6", "--tones", "300e3,1.2e6", "--name", "attenuation_db")
     value = float(capsys.readouterr().out.split("=")[1])
     assert value == pytest.approx(40.0 if first > second else -40.0, abs=0.05)
 
 
 def test_tone_above_clock_is_read_at_its_alias(tmp_path, capsys):
     waveform_file(tmp_path / "w.txt", output_gain=0.1, source_tones=((7.7e6, 0.05),), output_tones=((300e3, 0.05),))
-    run(tmp_path / "w.txt", "gain", "--tone", "7.7e6", "--name", "alias_db")
+    run(tmp_path / "w.txt", "gain", "--tone", "7.7e6", "--tones", "7.7e6", "--name", "alias_db")
     assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(-20.0, abs=0.05)
 
 
@@ -83,7 +83,7 @@ def test_incoherent_record_fails():
 
 
 def test_missing_file_fails(tmp_path):
-    assert run(tmp_path / "absent.txt", "gain", "--tone", "300e3", "--name", "gain_db") == 1
+    assert run(tmp_path / "absent.txt", "gain", "--tone", "300e3", "--tones", "300e3", "--name", "gain_db") == 1
 
 
 def test_garbled_file_fails(tmp_path):
@@ -91,18 +91,18 @@ def test_garbled_file_fails(tmp_path):
     lines = path.read_text().split("\n")
     lines[50] = "1.0e-8 nan-ish 3.3"
     path.write_text("\n".join(lines))
-    assert run(path, "gain", "--tone", "300e3", "--name", "gain_db") == 1
+    assert run(path, "gain", "--tone", "300e3", "--tones", "300e3", "--name", "gain_db") == 1
 
 
 def test_missing_column_fails(tmp_path):
     path = waveform_file(tmp_path / "w.txt")
     path.write_text(path.read_text().replace("outn", "other", 1))
-    assert run(path, "gain", "--tone", "300e3", "--name", "gain_db") == 1
+    assert run(path, "gain", "--tone", "300e3", "--tones", "300e3", "--name", "gain_db") == 1
 
 
 def test_window_outside_run_fails(tmp_path):
     path = waveform_file(tmp_path / "w.txt")
-    assert measure.main(["--file", str(path), "--threshold", "1.65", "--start", "20e-6", "--stop", "30e-6", "gain", "--tone", "300e3", "--name", "g"]) == 1
+    assert measure.main(["--file", str(path), "--threshold", "1.65", "--start", "20e-6", "--stop", "30e-6", "gain", "--tone", "300e3", "--tones", "300e3", "--name", "g"]) == 1
 
 
 def test_samples_end_of_phase_two_before_each_clock_fall(tmp_path):
@@ -234,3 +234,74 @@ def test_interval_without_phase_columns_on_the_command_line_fails(tmp_path):
                          "--threshold", "1.65", "--name", "p1e_to_p2e_ns"]) == 1
     assert measure.main(["interval", "--file", str(path), "--first", "p1e", "--second", "p2e", "--start", "0.05e-6",
                          "--stop", "10.05e-6", "--threshold", "1.65", "--name", "p1e_to_p2e_ns"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Tones fitted together under a Hann weight
+# ------------------------------------------------------------------------------
+
+def ringing(count, amplitude=0.02, frequency=560e3, tau=1.5e-6, start=2e-6):
+    """The filter's start transient as it reaches a record: a ring near the band edge that decays."""
+    time = start + np.arange(count) / CLOCK
+    return amplitude * np.exp(-time / tau) / np.exp(-start / tau) * np.cos(2 * np.pi * frequency * time + 0.7)
+
+
+def test_fitted_tones_read_amplitude_and_phase_one_bin_apart():
+    # 200 and 400 kHz are neighbouring bins of a 40-sample record, which the
+    # weight alone would blend
+    index = np.arange(40)
+    samples = 0.3 + 0.1 * np.cos(2 * np.pi * 200e3 * index / CLOCK + 0.4) + 0.02 * np.cos(2 * np.pi * 400e3 * index / CLOCK - 1.1)
+    amplitudes = measure.fitted_tones(samples, CLOCK, [200e3, 400e3])
+    assert amplitudes == pytest.approx([0.1 * np.exp(0.4j), 0.02 * np.exp(-1.1j)], abs=1e-12)
+    # the same convention as the rectangular reading of a lone tone
+    assert amplitudes[0] == pytest.approx(measure.tone(samples - 0.02 * np.cos(2 * np.pi * 400e3 * index / CLOCK - 1.1), CLOCK, 200e3), abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [[300e3, 500e3], [500e3, 300e3]])
+def test_fitted_gains_follow_their_tones_in_either_order(order):
+    index = np.arange(80)
+    source = sum(0.05 * np.sin(2 * np.pi * f * index / CLOCK) for f in (300e3, 500e3))
+    # gain 2 at 300 kHz and 0.5 at 500 kHz, so a swap reads 12 dB off
+    output = 0.1 * np.sin(2 * np.pi * 300e3 * index / CLOCK) + 0.025 * np.sin(2 * np.pi * 500e3 * index / CLOCK)
+    gains = dict(zip(order, measure.fitted_gains_db(output, source, CLOCK, order)))
+    assert gains[300e3] == pytest.approx(20 * np.log10(2), abs=1e-9)
+    assert gains[500e3] == pytest.approx(20 * np.log10(0.5), abs=1e-9)
+
+
+def test_hann_fit_leaks_far_less_of_a_decaying_ring_than_the_rectangular_read():
+    index = np.arange(80)
+    steady = 0.05 * np.sin(2 * np.pi * 500e3 * index / CLOCK)
+    samples = steady + ringing(80)
+    rectangular = abs(abs(measure.tone(samples, CLOCK, 500e3)) / 0.05 - 1)
+    fitted = abs(abs(measure.fitted_tones(samples, CLOCK, [500e3])[0]) / 0.05 - 1)
+    # a ring 60 kHz from the tone, under a bin away: 4.7 % against 1.3 %
+    assert rectangular > 0.04
+    assert fitted < rectangular / 3
+
+
+def test_fitted_tone_reads_its_alias_above_half_the_rate():
+    index = np.arange(40)
+    samples = 0.1 * np.cos(2 * np.pi * 7.6e6 * index / CLOCK)
+    assert abs(measure.fitted_tones(samples, CLOCK, [7.6e6])[0]) == pytest.approx(0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("tones, count", [([300e3], 60), ([200e3, 7.8e6], 40), ([4e6], 40), ([8e6], 40), ([], 40)])
+def test_fitted_tones_refuse_a_record_they_cannot_read(tones, count):
+    # 300 kHz has 2.25 cycles in 60 samples; 7.8 MHz folds onto 200 kHz; 4 MHz is
+    # half the rate and 8 MHz folds onto zero
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_tones(np.ones(count), CLOCK, tones)
+
+
+def test_fitted_gain_of_a_tone_missing_from_the_source_fails():
+    index = np.arange(80)
+    source = 0.05 * np.sin(2 * np.pi * 300e3 * index / CLOCK)
+    with pytest.raises(measure.MeasureError, match="500000"):
+        measure.fitted_gains_db(source, source, CLOCK, [300e3, 500e3])
+
+
+def test_gain_without_its_tone_among_tones_fails(tmp_path):
+    path = waveform_file(tmp_path / "w.txt")
+    assert run(path, "gain", "--tone", "300e3", "--name", "g") == 1
+    assert run(path, "gain", "--tone", "300e3", "--tones", "500e3", "--name", "g") == 1
+    assert run(path, "gain", "--tone", "300e3", "--tones", "300e3,abc", "--name", "g") == 1

@@ -266,6 +266,34 @@ def test_deck_error_fails(tmp_path):
         model.run_deck(bad, tmp_path, header)
 
 
+def test_decks_run_side_by_side_keep_their_own_logs_in_order(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header\n")
+    decks = []
+    for name, volts in (("first", 1), ("second", 2)):
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(f"* {name}\nv1 a 0 {volts}\nr1 a 0 1k\n.control\nop\nlet level = v(a)\nprint level\n.endc\n.end\n")
+        decks.append(deck)
+    logs = model.run_decks(decks, tmp_path, header)
+    assert [model.read_figures(log, ["level"])["level"] for log in logs] == [1.0, 2.0]
+    for name in ("first", "second"):
+        assert "ngspice CPU time of" in (tmp_path / f"{name}.log").read_text()
+
+    # one failing deck fails the pair
+    decks[1].write_text("* bad\nv1 a 0 1\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(model.ModelError, match="second.sp"):
+        model.run_decks(decks, tmp_path, header)
+
+
+def test_deck_past_its_minutes_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header\n")
+    deck = tmp_path / "long.sp"
+    deck.write_text("* long\nv1 a 0 sin(0 1 1meg)\nr1 a b 1k\nc1 b 0 1n\n.control\ntran 1p 1m\n.endc\n.end\n")
+    with pytest.raises(model.ModelError, match="ran out"):
+        model.run_deck(deck, tmp_path, header, minutes=0.02)
+
+
 def test_corner_parameters_win_over_the_deck(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param level=2\n")

@@ -102,7 +102,7 @@ Every figure moved by less than a tenth of its margin, so the tolerances stand. 
 Record start
 ------------
 
-The passband and model_agreement decks read a record of 80 clock periods from 6.1 to 16.1 us, 3.6 us after release, and stop there. The stopband deck reads 40 periods from 11.1 to 16.1 us, 8.6 us after release, with its blocker at 7.6 MHz so that all three tones have whole cycles in the record.
+The passband deck reads a record of 80 clock periods from 6.1 to 16.1 us, 3.5 us after release, and stops there. The stopband deck starts its tones after release and reads 40 periods from 9.1 to 14.1 us, with its blocker at 7.6 MHz so that all three tones have whole cycles in the record. Both read their gains with every tone of the source fitted together under a Hann weight. The THD deck starts its tone after release and reads 16.1 to 26.1 us. Why, and what each change moved, is in the design note "Tone onset and Hann-weighted reads"; the paragraphs below record the earlier moves of the records, which read the tones with a rectangular window.
 
 The records first ran from 17.1 to 27.1 us, and then for all three decks from 11.1 to 21.1 us. On the saved outputs of the slow passband run and of the clean-clone stopband runs, that first move changed the gain at slow by 0.0010 dB (0.02452 to 0.02349 dB) and the attenuation by 0.116 dB at slow, 0.127 dB at typical and 0.139 dB at fast (56.510 to 56.626 dB at slow), against a tenth of margin of 0.047 dB and 2.05 dB. The attenuation still drifts by about 0.06 dB between records that start at 13.1 and 17.1 us, so the earlier record reads it about 0.15 dB high.
 

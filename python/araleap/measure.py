@@ -12,12 +12,12 @@ import numpy as np
 
 
 # The decks stop at the record's end. The 300 kHz and 500 kHz gains need 80
-# clock periods for whole cycles and are read from 3.6 us after release. The
-# stopband tones have whole cycles in 40 periods, but sit near -57 dB, where
-# the start transient still moves them, so they are read from 8.6 us after
-# release.
+# clock periods for whole cycles and are read from 3.5 us after release, with
+# the Hann-weighted fit of fitted_tones(). The stopband tones have whole cycles
+# in 40 periods and start after release (benches/stopband.sp); their record
+# starts 2.35 us after they reach full amplitude.
 GAIN_RECORD_S     = (6.1e-6, 16.1e-6)
-STOPBAND_RECORD_S = (11.1e-6, 16.1e-6)
+STOPBAND_RECORD_S = (9.1e-6, 14.1e-6)
 
 
 class MeasureError(Exception):
@@ -125,16 +125,63 @@ def thd_db(output, rate_hz, frequency_hz, harmonics=5):
     return 10 * np.log10(max(power, 1e-30) / fundamental**2)
 
 
+def hann_weight(count):
+    return 0.5 - 0.5 * np.cos(2 * np.pi * (np.arange(count) + 0.5) / count)
+
+
+def fitted_tones(samples, rate_hz, tones_hz):
+    """Complex amplitude of each tone, all fitted at once with a constant under a Hann weight.
+
+    tone() is exact for steady tones with whole cycles, but a start transient
+    that is still decaying leaks into it through the rectangular window's
+    sidelobes. The Hann weight falls to zero at both ends of the record, so
+    the filter's ringing near the band edge leaks far less into a tone a few
+    bins away; fitting every tone of the source together keeps apart the tones
+    one bin apart, which the weight alone would blend. Tones above half the
+    rate are fitted at their alias. The amplitudes follow tone()'s convention.
+    """
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    folded = [aliased(tone_hz, rate_hz) for tone_hz in tones_hz]
+    if not folded:
+        raise MeasureError("no tone to fit")
+    bins = []
+    for tone_hz, frequency in zip(tones_hz, folded):
+        cycles = frequency * count / rate_hz
+        if count < 8 or abs(cycles - round(cycles)) > 1e-3 or round(cycles) == 0 or 2 * round(cycles) == count:
+            raise MeasureError(f"a record of {count} samples at {rate_hz:g} Hz holds {cycles:g} cycles of {tone_hz:g} Hz "
+                               "(folded), not a whole number between zero and half the record")
+        bins.append(round(cycles))
+    if len(set(bins)) != len(bins):
+        raise MeasureError("two tones fall on the same bin of the record")
+    if 1 + 2 * len(bins) > count // 2:
+        raise MeasureError(f"{len(bins)} tones are too many for a record of {count} samples")
+    index = np.arange(count)
+    columns = [np.ones(count)]
+    for frequency in folded:
+        columns += [np.cos(2 * np.pi * frequency * index / rate_hz), np.sin(2 * np.pi * frequency * index / rate_hz)]
+    weight = np.sqrt(hann_weight(count))
+    solution = np.linalg.lstsq(np.column_stack(columns) * weight[:, None], samples * weight, rcond=None)[0]
+    return np.array([complex(solution[1 + 2 * k], -solution[2 + 2 * k]) for k in range(len(folded))])
+
+
+def fitted_gains_db(output, source, rate_hz, tones_hz):
+    """Output over source at each tone, for a source that carries every tone listed and no other."""
+    outputs = fitted_tones(output, rate_hz, tones_hz)
+    sources = fitted_tones(source, rate_hz, tones_hz)
+
+    # a tone left out of the source would give a ratio of two residues
+    levels = np.abs(sources)
+    for tone_hz, level in zip(tones_hz, levels):
+        if not level > max(1e-3 * np.max(levels), 1e-12):
+            raise MeasureError(f"the source has no tone at {tone_hz:g} Hz")
+    return [float(20 * np.log10(max(abs(out), 1e-15) / level)) for out, level in zip(outputs, levels)]
+
+
 def tone_gains_db(waves, start_s, stop_s, threshold, tones_hz):
     """Gain of each tone over one record, for a source that carries them all."""
     output, source, rate = record(waves, start_s, stop_s, threshold)
-
-    # a tone left out of the source would give a ratio of two residues
-    levels = [abs(tone(source, rate, aliased(tone_hz, rate))) for tone_hz in tones_hz]
-    for tone_hz, level in zip(tones_hz, levels):
-        if level < 1e-3 * max(levels):
-            raise MeasureError(f"the source has no tone at {tone_hz:g} Hz")
-    return [gain_db(output, source, rate, tone_hz) for tone_hz in tones_hz]
+    return fitted_gains_db(output, source, rate, tones_hz)
 
 
 # ------------------------------------------------------------------------------
@@ -185,6 +232,16 @@ def phase_interval_s(waves, first, second, start_s, stop_s, minimum_v=0.5, count
 # Command line
 # ------------------------------------------------------------------------------
 
+def frequency(word, option):
+    try:
+        value = float(word)
+    except ValueError:
+        raise MeasureError(f"{option} is not a frequency: {word}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise MeasureError(f"{option} is not a positive frequency: {word}")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from a whole-filter transient")
     parser.add_argument("figure", choices=["gain", "attenuation", "thd", "interval"])
@@ -193,6 +250,7 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, required=True, help="record stop, s")
     parser.add_argument("--tone", type=float, help="tone, Hz (gain, attenuation, thd)")
     parser.add_argument("--second", help="second tone in Hz (attenuation) or second phase column (interval)")
+    parser.add_argument("--tones", help="every tone of the source in Hz, comma-separated (gain, attenuation)")
     parser.add_argument("--first", help="first phase column (interval)")
     parser.add_argument("--threshold", type=float, required=True, help="clock threshold, V")
     parser.add_argument("--name", required=True, help="name of the printed figure")
@@ -210,18 +268,25 @@ def main(argv=None):
             if arguments.tone is None:
                 raise MeasureError(f"{arguments.figure} needs --tone")
             output, source, rate = record(waves, arguments.start, arguments.stop, arguments.threshold)
-            if arguments.figure == "gain":
-                value = gain_db(output, source, rate, arguments.tone)
-            elif arguments.figure == "attenuation":
-                if not arguments.second:
-                    raise MeasureError("attenuation needs --second")
-                try:
-                    second = float(arguments.second)
-                except ValueError:
-                    raise MeasureError(f"--second is not a frequency: {arguments.second}") from None
-                value = gain_db(output, source, rate, arguments.tone) - gain_db(output, source, rate, second)
-            else:
+            if arguments.figure == "thd":
                 value = thd_db(output, rate, arguments.tone)
+            else:
+                wanted = [arguments.tone]
+                if arguments.figure == "attenuation":
+                    if not arguments.second:
+                        raise MeasureError("attenuation needs --second")
+                    wanted.append(frequency(arguments.second, "--second"))
+                if not arguments.tones:
+                    raise MeasureError(f"{arguments.figure} needs --tones, every tone of the source")
+                tones = [frequency(word, "--tones") for word in arguments.tones.split(",")]
+                places = []
+                for tone_hz in wanted:
+                    found = [k for k, listed in enumerate(tones) if math.isclose(tone_hz, listed, rel_tol=1e-9)]
+                    if not found:
+                        raise MeasureError(f"{tone_hz:g} Hz is not among --tones")
+                    places.append(found[0])
+                gains = fitted_gains_db(output, source, rate, tones)
+                value = gains[places[0]] - (gains[places[1]] if arguments.figure == "attenuation" else 0.0)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -2,13 +2,14 @@
 # model.py : real-number filter model, its parameters and readings
 # ------------------------------------------------------------------------------
 
+import concurrent.futures
 import math
 import os
 import pathlib
 import re
-import resource
 import shutil
 import subprocess
+import time
 
 import numpy as np
 
@@ -310,20 +311,44 @@ def run_deck(deck, folder, header, netlist=None, minutes=60):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{deck.stem}.sp").write_text("\n".join(text + body) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{deck.stem}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{deck.name} ran out of its {minutes} minutes") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    log = done.stdout + done.stderr
-    (folder / f"{deck.stem}.log").write_text(log + f"\n* ngspice CPU time of {deck.name}: {seconds:.1f} s\n")
+    log_path = folder / f"{deck.stem}.log"
+    returncode, seconds = _ngspice(f"{deck.stem}.sp", folder, log_path, 60 * minutes, deck.name)
+    log = log_path.read_text(errors="replace")
+    log_path.write_text(log + f"\n* ngspice CPU time of {deck.name}: {seconds:.1f} s\n")
     errors = [line.strip() for line in log.split("\n") if _ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        raise ModelError(f"{deck.name} failed (exit {done.returncode}): {'; '.join(errors[:3])}")
+    if returncode != 0 or errors:
+        raise ModelError(f"{deck.name} failed (exit {returncode}): {'; '.join(errors[:3])}")
     return log
+
+
+def _ngspice(name, folder, log_path, seconds, what):
+    """Exit code and CPU seconds of one batch run, its output in log_path.
+
+    The process is reaped with wait4, so that its own CPU time is known even
+    while other decks of the same bench run beside it.
+    """
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    deadline = time.monotonic() + seconds
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            raise ModelError(f"{what} ran out of its {seconds / 60:g} minutes")
+        time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_decks(decks, folder, header, netlist=None, minutes=60):
+    """Run independent decks at once, each in its own single-threaded ngspice; their logs in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = [pool.submit(run_deck, deck, folder, header, netlist, minutes) for deck in decks]
+        return [run.result() for run in runs]
 
 
 # ------------------------------------------------------------------------------
@@ -386,12 +411,14 @@ def block_parameters(network, header, netlist, folder):
     """Capacitor ratios, and each stage's op-amp gain and settling errors, from this corner's and sample's decks."""
     folder = pathlib.Path(folder)
     capacitors_log = run_deck(ROOT / "benches" / "model_capacitors.sp", folder, header)
-    opamp_log = run_deck(ROOT / "benches" / "model_opamp.sp", folder, header, netlist)
 
     # a file left by an earlier run must not stand in for this one
     if (folder / WAVES).exists():
         (folder / WAVES).unlink()
-    run_deck(ROOT / "benches" / "model_settling.sp", folder, header, netlist)
+    # The op-amp deck runs beside the settling deck, which takes about six
+    # times as long, so that a bench that runs alone uses a second core.
+    opamp_log, _ = run_decks([ROOT / "benches" / "model_opamp.sp", ROOT / "benches" / "model_settling.sp"],
+                             folder, header, netlist)
     try:
         waves = measure.read_waveforms(folder / WAVES)
     except measure.MeasureError as error:
