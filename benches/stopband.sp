@@ -17,13 +17,10 @@
 * there, but about 80 dB below the blocker's alias.
 
 * Onset
-* All three tones start with zero phase at 2.75 us, just after the
-* integrators' release (near 2.6 us), and reach full amplitude at 6.75 us.
-* The 1.2 MHz output lies near -57 dB, where the ringing of the poles near the
-* band edge after a start still counts: with the tones running from t = 0 the
-* filter's sampled-data model read the attenuation 0.45 dB high from 11.1 us,
-* and with this onset and the Hann-weighted fit of post.py within 0.1 dB from
-* 9.1 us (design note "Tone onset and Hann-weighted reads").
+* The tones start after the integrators' release and rise over 4 us. The
+* 1.2 MHz output lies near -57 dB, where the ringing after a start at full
+* amplitude still moved the attenuation by 0.5 dB at 11.1 us (design note
+* "Tone onset and Hann-weighted reads").
 .param tone_on_s=2.75u tone_rise_s=4u
 
 * Early phases

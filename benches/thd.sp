@@ -10,15 +10,10 @@
 .include ../spice/sequencer.sp
 .include harness.sp
 
-* The tone starts with zero phase at 2.75 us, just after the integrators'
-* release (near 2.6 us), and reaches its full 400 mVpp at 8.75 us. A tone
-* already running at its peak when the integrators let go rang the poles near
-* the band edge, and that ringing still leaked into the harmonic bins at
-* -95 dBc from 16.1 us (design note "Tone onset and Hann-weighted reads").
-* The release itself kicks the outputs by about 7 mV with no tone. With reltol
-* halved, a record from 11.1 us read -90.4 dB against -93.5 dB from 16.1 us,
-* and records from 12.1 to 15.1 us read -93.1 to -94.5 dB, so the record starts
-* at 13.1 us, 10.5 us after release.
+* The tone starts after the integrators' release (near 2.6 us) and rises over
+* 6 us, so the poles near the band edge barely ring. The release itself kicks
+* the outputs by about 7 mV, so the record starts 10.5 us after it (design note
+* "Tone onset and Hann-weighted reads").
 .param tone_on_s=2.75u tone_rise_s=6u
 
 .control

@@ -111,7 +111,7 @@ The whole-filter benches drive the input pins about AVDD/2, the VCM of the divid
 
 The outputs change in phase 2 and are settled again at the end of phase 1. Stage 5's settling and differential phase margin are simulated with the 1 pF load. Its common-mode phase margin was read in later runs (Sec. 4).
 
-The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband. Stage 1 samples its two input plates half a period apart, which attenuates a 7.6 MHz tone by about 19 dB at its 400 kHz alias (stopband bench, -19.4 dB at typical in run A of Sec. 4) and a tone near 16 MHz hardly at all. That rejection depends on the interval from the p1e fall to the p2e fall, about 2.5 dB per ns, and so on the CLK duty cycle. The stopband bench prints the interval beside the alias (62.47 to 62.51 ns over the corners of run G). The stage ahead of the filter must give the 36 dB itself.
+The input is sampled at 8 MHz, so a tone within 612 kHz of any multiple of 8 MHz folds into the passband. Stage 1 samples its two input plates half a period apart, which attenuates a 7.6 MHz tone by about 19 dB at its 400 kHz alias (stopband bench, -19.4 dB at typical in run A of Sec. 4) and a tone near 16 MHz hardly at all. That rejection depends on the interval from the p1e fall to the p2e fall, about 2.5 dB per ns, and so on the CLK duty cycle. The stopband bench prints the interval beside the alias (62.47 to 62.51 ns over the corners of runs G and I). The stage ahead of the filter must give the 36 dB itself.
 
 EN is asynchronous and may rise at any phase of CLK. It must stay low until AVDD and DVDD are both in range. Without DVDD the level shifters rest in power-down, so AVDD alone draws only leakage. EN may fall during the wake-up count, and the count then restarts from the next rise.
 
@@ -134,6 +134,9 @@ The figures below come from the runs listed in this table. Every run simulated t
      - as A
    * - H
      - ``.ci/run`` on a clean clone of commit 5e97857 (2026-12-25), both sign-off configurations, with the wake-up, clock generator, settling, noise, stability and THD decks at the tolerances and records of the design note "CI brought under an hour"
+     - as A
+   * - I
+     - ``.ci/run`` on a clean clone of commit 4cc0111 (2026-12-25), both sign-off configurations, with the THD and stopband tones started after release and the gains read by a Hann-weighted fit (design note "Tone onset and Hann-weighted reads")
      - as A
    * - B
      - ``.ci/run`` on a clean clone of commit 3013297, with the schematic integrator
@@ -162,16 +165,16 @@ The table gives every row of the specification with its limit and its figure at 
      - View and run
    * - Gain at 300 kHz, 100 mVpp beside a 500 kHz tone
      - 0 +/- 0.5 dB
-     - 0.030 dB
-     - 0.037 dB
-     - 0.030 dB
-     - extracted, G
+     - 0.016 dB
+     - 0.024 dB
+     - 0.014 dB
+     - extracted, I
    * - Attenuation at 1.2 MHz below passband
      - at least 36 dB
-     - 57.01 dB
-     - 56.31 dB
-     - 57.44 dB
-     - extracted, A
+     - 56.89 dB
+     - 56.18 dB
+     - 57.27 dB
+     - extracted, I
    * - Passband ripple, 20 to 580 kHz, capacitor mismatch
      - at most 0.5 dB, slow
      -
@@ -240,16 +243,16 @@ The table gives every row of the specification with its limit and its figure at 
      - schematic, A
    * - Model against transistors, gain at 300 kHz
      - at most 0.3 dB
-     - 0.020 dB
-     - 0.027 dB
-     - 0.020 dB
-     - model and extracted, G
+     - 0.006 dB
+     - 0.014 dB
+     - 0.004 dB
+     - model and extracted, I
    * - Model against transistors, gain at 500 kHz
      - at most 0.1 dB
-     - 0.043 dB
-     - 0.051 dB
-     - 0.044 dB
-     - model and extracted, G
+     - 0.008 dB
+     - 0.018 dB
+     - 0.007 dB
+     - model and extracted, I
    * - Sequencer bench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
@@ -270,10 +273,10 @@ The table gives every row of the specification with its limit and its figure at 
      - extracted, H
    * - THD, 400 mVpp at 100 kHz (stretch)
      - at most -50 dB, typical
-     - -92.1 dB
+     - -96.7 dB
      -
      -
-     - extracted, H
+     - extracted, I
 
 Figures in parentheses lie at corners that the row does not hold. Every row is met with the extracted integrator in the whole filter. The settling error of run A (0.191 % and 0.182 %) was read inside the kick of the clock edge, and run G reads every output 1 ns before the early phase leaves its rail.
 
@@ -386,4 +389,4 @@ While EN is low every current source is off, the VCM divider is open, the clock 
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. The in-band output noise is therefore an estimate. Each phase's network is analysed with .noise, and the two are combined as a sampled estimate. The estimate is 188 uVrms at typical, 156 uVrms at slow and 220 uVrms at fast (run H), against the stretch limit of 300 uVrms.
 
-The total harmonic distortion of a 400 mVpp tone at 100 kHz is -92.1 dB at typical (run H). Its harmonics lie near -95 dBc, where the simulator's own error is of about the same size. Halving reltol moved the figure by 0.7 dB, in a run on the schematic integrator.
+The total harmonic distortion of a 400 mVpp tone at 100 kHz is -96.7 dB at typical (run I). Its harmonics lie near -95 dBc, where the simulator's own error is of about the same size, so the figure is known to about 2 dB. A copy of the deck run with reltol halved read -94.5 dB over the same record. The tone starts after the integrators' release and rises smoothly, and the record starts 10.5 us after release, when the ringing that the release kicks off no longer moves the harmonics by more than about a decibel. The earlier figure of -92.1 dB (run H) read a tone that ran from t = 0 and held part of its start transient (design note "Tone onset and Hann-weighted reads").

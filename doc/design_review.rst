@@ -183,8 +183,8 @@ The drawn integrator, the model and the signal-path benches were read as built w
    * - R28
      - The plan allowed 6 minutes for a whole-filter transient. The 16.1 us passband deck took 26 minutes at slow with the extracted integrator.
      - Weakens the CI plan
-     - The budget states the measured cost, the model's agreement shares the passband transient, and the locked rows start the longest benches first.
-     - README Sec. 4, with the CPU time of every bench in the clean-clone run.
+     - The budget states the measured cost, the model's agreement shares the passband transient, the locked rows start the longest benches first, and the THD and stopband tones start after release so that their records end sooner.
+     - README Sec. 4, with the CPU time of every bench in the clean-clone run of 4cc0111 (2826 s in all).
 
 The findings of the same review that are not built yet are listed below. Each stands in signoff/pending under its own key until its fix lands.
 

@@ -60,3 +60,30 @@ The machine's eight cores do not give eight times one core's speed. Eight copies
 --------
 
 The clean-clone CI run of ca56e22 took 3133 s, with the spec check in 2589 s, but two runs stopped (section 3) and signoff/araleap.toml failed. With both trials undone, the clean-clone CI run of b2222e2 passed (SIGNOFF PASS for both configurations) in 3864 s: 3190 s for the spec check and 610 s for the planted faults, which shared the machine with copies of decks for section 2. Its runs took about a quarter more CPU time than the same runs of ca56e22. The machine itself had slowed: the model's settling deck of section 1, alone on an otherwise idle machine, took 71 s before these runs and 118 s two hours later. The CI run of the commit after it, with the last three changes of section 2, is recorded in the README (Sec. 4).
+
+5 Second round
+--------------
+
+The run of 5e97857 took 3857 s. thd, started first, ended 51 minutes into the spec check, and wakeup_toggle, whose rows follow the specification's and so start last, ended 53 minutes in. The planted faults took 572 s, almost all of it the ripple row's 20 samples at four at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Effect
+   * - THD and stopband tones start after release with a smooth rise, and the gains are read by a Hann-weighted fit (design note "Tone onset and Hann-weighted reads")
+     - thd stops at 23.1 us instead of 26.1 us and stopband at 14.1 us instead of 16.1 us
+   * - the wakeup bench is a command (benches/wakeup.py) that also runs the toggled wake-up at slow, one deck after the other
+     - the toggled wake-up starts with the first runs, and its three rows read the same figures (2.50338 us, 4.926 mV, 1.9e-05 % against 2.503 us, 4.93 mV, 2e-05 %)
+   * - the model's op-amp deck runs beside its settling deck (model.run_decks), each ngspice reaped with its own CPU time
+     - a ripple sample's wall time loses the op-amp deck's 10 to 20 s
+   * - the wakeup command includes the kit's standard-cell SPICE for the sequencer itself, since signoff supplies it only to decks
+     - the same cells as before (every sg13g2 subcircuit that signoff wrote for the deck bench is the kit's, compared text for text)
+
+Trials not kept:
+
+- the model's settling deck with a 100 ns stretch (and a stretched phase taken as one at least twice the normal width): 13 % fewer time points, the ripple within 0.000002 dB, but every settling error read up to a quarter lower, since the reference level is not yet settled at the end of the shorter phase. The errors are the model's parameters, so the stretch stays 200 ns.
+- KLU for the model's settling deck: 162 against 109 CPU-seconds for Sparse, run beside each other.
+- Trapezoidal integration for the THD deck (design note "Tone onset and Hann-weighted reads", Sec. 5).
+
+The clean-clone CI run of 4cc0111 passed (SIGNOFF PASS for both configurations) in 2826 s: 2316 s for the spec check, which ended with thd, and 459 s for the planted faults. Its runs summed 334 CPU-minutes, on a machine faster than during the run of 5e97857 (README, Sec. 4).

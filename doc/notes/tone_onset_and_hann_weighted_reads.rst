@@ -14,14 +14,16 @@ The whole-filter decks ran their tones from t = 0, while the sequencer holds the
 - Passband. The same model, fed 300 kHz and 500 kHz from t = 0 and released at 2.5 us, reads 0.021 dB and 0.111 dB from the 6.1 to 16.1 us record against 0.011 dB and 0.088 dB in steady state: the record read the gain 0.010 dB high at 300 kHz and 0.023 dB high at 500 kHz. The model's own gains are read in steady state, so this start error counted into both agreement figures.
 - Stopband. With the tones from t = 0, the model read the attenuation 0.45 dB high from the 11.1 to 16.1 us record, and between 1.9 dB low and 1.4 dB high from records that start 1 to 2 us earlier.
 
+The model's figures for the chosen onsets and reads are printed by ``make onset-study`` (python/araleap/onset.py). The THD residual above and the trials of Sec. 5 were computed with the same functions for other onsets, and that target does not repeat them.
+
 2 Changes
 ---------
 
 - benches/harness.sp: the three tones are behavioural sources that start at tone_on_s with zero phase and rise over tone_rise_s along the integral of a Blackman window, x - sin(2 pi x)/(1.68 pi) + sin(4 pi x)/(21 pi), whose first two derivatives are continuous. A deck that sets no onset keeps its tones from t = 0 at full amplitude, as before.
-- thd: the tone starts at 2.75 us and rises over 6 us; in the model its start transient then lies below -108 dBc in the harmonic bins from 11.1 us. The record is 13.1 to 23.1 us and the deck stops at 23.1 us instead of 26.1 us; section 4 gives why it does not start at 11.1 us.
-- stopband: all three tones start at 2.75 us and rise over 4 us; the record is 9.1 to 14.1 us and the deck stops at 14.1 us instead of 16.1 us.
+- thd: the tone starts at 2.75 us and rises over 6 us. In the model its start transient then lies below -108 dBc in the harmonic bins from 11.1 us. The record is 13.1 to 23.1 us, and the deck stops at 23.1 us instead of 26.1 us. Sec. 4 gives the reason why it does not start at 11.1 us.
+- stopband: all three tones start at 2.75 us and rise over 4 us. The record is 9.1 to 14.1 us, and the deck stops at 14.1 us instead of 16.1 us.
 - passband keeps its tones from t = 0 and its record of 6.1 to 16.1 us. The model showed no onset that shortens the error at 500 kHz, which lies just below the poles at the band edge and rings for the length of the record.
-- python/araleap/measure.py: gains and attenuation are read by fitting every tone of the source together with a constant under a Hann weight (fitted_tones). The weight falls to zero at both ends of the record, so the ringing near the band edge leaks less into the tones; the joint fit keeps apart tones one bin apart (200 kHz and the 400 kHz alias of the stopband's blocker). The THD reading keeps the rectangular window, since its harmonics lie on whole bins and its record now starts after the transient. The model's own gains, read in steady state over 3200 periods, keep the rectangular window too. The response sweep (python/araleap/response.py) keeps the rectangular reading of the run that made the datasheet's sweep.
+- python/araleap/measure.py: gains and attenuation are read by fitting every tone of the source together with a constant under a Hann weight (fitted_tones). The weight falls to zero at both ends of the record, so the ringing near the band edge leaks less into the tones. The joint fit keeps apart tones one bin apart (200 kHz and the 400 kHz alias of the stopband's blocker). The THD reading keeps the rectangular window, since its harmonics lie on whole bins and its record now starts after the transient. The model's own gains, read in steady state over 3200 periods, keep the rectangular window too. The response sweep (python/araleap/response.py) keeps the rectangular reading of the run that made the datasheet's sweep.
 
 With the Hann-weighted fit the model reads the passband record's error as -0.0008 dB at 300 kHz and -0.0047 dB at 500 kHz, and the stopband record's, with the onset, within 0.1 dB from 9.1 us.
 

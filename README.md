@@ -17,39 +17,39 @@ The filter simulates a doubly terminated LC ladder with 10 % reflection (0.044 d
 
 ## 1 Results
 
-The table below holds the figures of the specification's rows from a sign-off run of this design on a clean clone (`.ci/run` of commit 5e97857, 2026-12-25). Every deck with an integrator simulates its extracted netlist (Magic's capacitance with coupling, from layout/integrator.py). The bias cell, clock generator, level shifters and capacitor arrays are schematic with junction areas and estimated wire loads, and the sequencer runs as standard cells in the wake-up and power-down decks. A row that says "schematic" comes from the earlier run of commit 3013297 with the schematic integrator.
+The table below holds the figures of the specification's rows from a sign-off run of this design on a clean clone (`.ci/run` of commit 4cc0111, 2026-12-25). Every deck with an integrator simulates its extracted netlist (Magic's capacitance with coupling, from layout/integrator.py). The bias cell, clock generator, level shifters and capacitor arrays are schematic with junction areas and estimated wire loads, and the sequencer runs as standard cells in the wake-up and power-down decks. A row that says "schematic" comes from the earlier run of commit 3013297 with the schematic integrator.
 
 | row | limit | typical | slow | fast | bench, view |
 |---|---|---|---|---|---|
-| gain at 300 kHz, 100 mVpp beside a 500 kHz tone | 0 +/- 0.5 dB | 0.030 dB | 0.037 dB | 0.030 dB | passband, extracted |
-| attenuation at 1.2 MHz below 200 kHz | at least 36 dB | 57.01 dB | 56.31 dB | 57.44 dB | stopband, extracted |
-| 7.6 MHz blocker at its 400 kHz alias, p1e-to-p2e interval | recorded | -19.36 dB, 62.485 ns | -18.98 dB, 62.507 ns | -19.75 dB, 62.470 ns | stopband, extracted |
+| gain at 300 kHz, 100 mVpp beside a 500 kHz tone | 0 +/- 0.5 dB | 0.016 dB | 0.024 dB | 0.014 dB | passband, extracted |
+| attenuation at 1.2 MHz below 200 kHz | at least 36 dB | 56.89 dB | 56.18 dB | 57.27 dB | stopband, extracted |
+| 7.6 MHz blocker at its 400 kHz alias, p1e-to-p2e interval | recorded | -19.36 dB, 62.485 ns | -18.99 dB, 62.507 ns | -19.74 dB, 62.470 ns | stopband, extracted |
 | passband ripple, 20 to 580 kHz, capacitor mismatch | at most 0.5 dB, slow | | 0.213 to 0.219 dB (20 samples) | | model_ripple, model with parameters from the extracted integrator |
-| model against transistors at 300 kHz | at most 0.3 dB | 0.020 dB | 0.027 dB | 0.020 dB | passband, model and extracted |
-| model against transistors at 500 kHz | at most 0.1 dB | 0.043 dB | 0.051 dB | 0.044 dB | passband, model and extracted |
+| model against transistors at 300 kHz | at most 0.3 dB | 0.006 dB | 0.014 dB | 0.004 dB | passband, model and extracted |
+| model against transistors at 500 kHz | at most 0.1 dB | 0.008 dB | 0.018 dB | 0.007 dB | passband, model and extracted |
 | release after EN | at most 3 us | 2.503 us | 2.503 us | 2.502 us | wakeup, extracted, sequencer in cells |
 | output common mode at release | at most 10 mV | 2.92 mV | 4.94 mV | 1.45 mV | wakeup, extracted |
 | bias current at release | at most 1 % | 9e-06 % | 2e-05 % | 2e-06 % | wakeup, extracted |
-| release, common mode and bias after EN fell mid-count | 3 us, 10 mV, 1 %, slow | | 2.503 us, 4.93 mV, 2e-05 % | | wakeup_toggle, extracted, sequencer in cells |
+| release, common mode and bias after EN fell mid-count | 3 us, 10 mV, 1 %, slow | | 2.503 us, 4.93 mV, 2e-05 % | | wakeup at slow (its second deck), extracted, sequencer in cells |
 | active power | at most 18 mW, typical | 14.40 mW | (9.78 mW) | (21.24 mW) | passband, extracted |
 | power-down current, sequencer cells included | at most 2 uA, fast | | | 0.376 uA | powerdown, extracted, sequencer in cells |
 | settling error, stages 1 and 5, -40 C and 85 C | at most 0.1 %, slow | | 0.00125 %, 0.00107 % | | settling, extracted |
-| same, integrator alone on bench phases and bias | at most 0.1 %, slow, 85 C | | 0.00084 % | | settling of signoff/integrator.toml, extracted |
+| same, integrator alone on bench phases and bias | at most 0.1 %, slow, 85 C | | 0.00085 % | | settling of signoff/integrator.toml, extracted |
 | differential phase margin, -40 C and 85 C | at least 45 deg | 60.1, 60.3 deg | 63.9, 64.4 deg | 56.3, 56.1 deg | stability, extracted |
 | common-mode phase margin, -40 C and 85 C | at least 45 deg | 65.3, 64.7 deg | 67.1, 66.6 deg | 63.2, 62.5 deg | stability, extracted |
 | bias start-up to 1 % | at most 2 us | 0.125 us | 0.134 us | 0.118 us | startup, schematic bias cell |
-| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -92.1 dB | | | thd, extracted |
+| THD, 400 mVpp at 100 kHz (stretch) | at most -50 dB, typical | -96.7 dB | | | thd, extracted |
 | in-band output noise (stretch, estimate from .noise) | at most 300 uVrms | 188 uVrms | 156 uVrms | 220 uVrms | noise, extracted |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer, RTL in Icarus |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow, routed netlist |
 
-Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.32 ns wide, non-overlap gap 2.41 to 3.16 ns (2.39 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples. Both configurations end with SIGNOFF PASS in that run. signoff/pending still lists, under the project's own keys, the agreement rows not yet shown to fail on a degraded copy, the wake-up decks' halved-reltol run, which stopped (design note "Wake-up decks at reltol 1e-3 and a shorter settled window"), and the findings R19 to R22, R24 and R25 of doc/design_review.rst, which are not built yet. The settling, wake-up, clock generator, noise, stability and THD decks run with the tolerances and records of the design note "CI brought under an hour"; every figure that they moved is listed there.
+Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.32 ns wide, non-overlap gap 2.41 to 3.16 ns (2.39 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples. Both configurations end with SIGNOFF PASS in that run. The THD figure lies where the simulator's own error is of the same size, and it is known to about 2 dB (design note "Tone onset and Hann-weighted reads", Sec. 4). signoff/pending still lists, under the project's own keys, the agreement rows not yet shown to fail on a degraded copy, the wake-up decks' halved-reltol run, which stopped (design note "Wake-up decks at reltol 1e-3 and a shorter settled window"), and the findings R19 to R22, R24 and R25 of doc/design_review.rst, which are not built yet. The settling, wake-up, clock generator, noise and stability decks run with the tolerances and records of the design note "CI brought under an hour", and the stopband and THD decks with those of the design note "Tone onset and Hann-weighted reads". Every figure that they moved is listed there.
 
-The passband bench runs one whole-filter transient with 300 kHz and 500 kHz tones, then the model's block benches and the real-number model at the same corner, and prints the gain, the power and the model's agreement at both tones. The 300 kHz gain reads about 0.02 dB higher than with the earlier single tone (0.010 dB at typical in the run of 81bba82), because the record, 3.6 us after release, still holds part of the start transient, which the second tone makes larger. The model's gains are read in steady state, so this start error counts into both agreement figures (doc/notes/one_transient_for_gain_and_agreement.rst).
+The passband bench runs one whole-filter transient with 300 kHz and 500 kHz tones, then the model's block benches and the real-number model at the same corner, and prints the gain, the power and the model's agreement at both tones (doc/notes/one_transient_for_gain_and_agreement.rst). Its record starts 3.5 us after release, where the ringing of the poles near the band edge after the start is still present. The gains are therefore read by fitting both tones together under a Hann weight, which the filter's sampled-data model puts within 0.005 dB of the steady-state gain at both tones; read with a rectangular window, as up to 5e97857, the same record read them 0.010 dB (300 kHz) and 0.023 dB (500 kHz) high, and that error counted into both agreement figures. The stopband and THD decks start their tones after the integrators' release with a smooth rise, which lets their records start earlier (design note "Tone onset and Hann-weighted reads").
 
 The settling deck reads every output 1 ns before the early phase leaves its rail. It read the outputs at the half-supply crossing of the falling early phase before, inside the kick of the edge, and printed 0.191 % on the extracted integrator, which six drawings could not bring under 0.1 % (doc/notes/settling_read_before_the_edge.rst). The integrator is drawn (layout/integrator.py) and judged in signoff/integrator.toml, where DRC, LVS, extraction, its planted layout fault and its settling on bench phases and bias currents pass. The reltol halving of each whole-filter figure in doc/notes/tolerance_of_whole_filter_figures.rst was made on the schematic integrator and not repeated on the extracted one.
 
-`signoff run signoff/araleap.toml --release` was run once, on a clone of commit e8c0bfd built with `make all`, with three parallel runs on a machine shared with other simulations. Its verdict was SIGNOFF PASS: spec 33 of 33 items and faults 3 of 3 passed, in 13448 s of wall time. That commit simulated the schematic integrator with estimated wire loads. No release run was made of 11e69e7 or 5e97857.
+`signoff run signoff/araleap.toml --release` was run once, on a clone of commit e8c0bfd built with `make all`, with three parallel runs on a machine shared with other simulations. Its verdict was SIGNOFF PASS: spec 33 of 33 items and faults 3 of 3 passed, in 13448 s of wall time. That commit simulated the schematic integrator with estimated wire loads. No release run was made of 11e69e7, 5e97857 or 4cc0111.
 
 ### 1.1 Degraded copies
 
@@ -115,7 +115,7 @@ Run the tests (synthesis, model, measurement scripts, sequencer netlist and benc
 
 Both need the tools listed below on PATH. `.ci/run` installs the Python packages into a fresh environment, builds everything from source, runs `make test`, then runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 
-The records outside CI are make targets: `crossings`, `wakeup-crossings`, `wakeup-sweep`, `wakeup-mismatch`, `response-sweep`, `wakeup-record`, `model-sweep` and `plots` (which makes the datasheet's curves from build/records/).
+The records outside CI are make targets: `crossings`, `wakeup-crossings`, `wakeup-sweep`, `wakeup-mismatch`, `response-sweep`, `wakeup-record`, `model-sweep`, `onset-study` (the start-transient errors of the tone records, from the model) and `plots` (which makes the datasheet's curves from build/records/).
 
 ## 3 Tools
 
@@ -133,36 +133,35 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 
 ## 4 Simulation time
 
-The table below gives the CPU time of each bench in the clean-clone sign-off run of Sec. 1 (commit 5e97857), summed over its runs. It was read from /proc every 2 s for each simulator process of the run, so a process that ended sooner may be missed (the sequencer and flow benches are not in it). Each run is one ngspice process on one thread; a command bench runs its decks one after another. `.ci/run` starts half again as many runs as the machine has cores (12 on 8), so that each of the three planted faults gets four.
+The table below gives the CPU time of each bench in the clean-clone sign-off run of Sec. 1 (commit 4cc0111), summed over its runs. It was read from /proc every 2 s for each simulator process of the run, so a process that ended sooner may be missed (the sequencer and flow benches are not in it). Each run is one ngspice process on one thread, except that the model's op-amp deck runs beside its settling deck. `.ci/run` starts half again as many runs as the machine has cores (12 on 8), so that each of the three planted faults gets four.
 
 | bench | runs | CPU minutes | longest run, CPU minutes |
 |---|---|---|---|
-| passband | 3 | 73.3 | 25.0 (slow) |
-| stopband | 3 | 67.3 | 22.8 (slow) |
-| model_ripple | 20 | 39.0 | 2.2 (slow sample 10) |
-| planted fault coupling_over_wrong_node (the ripple row's 20 samples again) | 20 | 35.7 | |
-| thd | 1 | 34.9 | 34.9 (tt) |
-| wakeup | 3 | 33.5 | 11.6 (slow) |
-| noise | 3 | 23.0 | 8.5 (slow) |
-| clockgen | 13 | 21.2 | 1.8 (fast sample 1) |
-| stability | 6 | 18.8 | 3.6 (fast, -40 C) |
-| supply_ramps | 40 | 17.1 | 0.5 (fast sample 17) |
-| startup | 23 | 12.6 | 0.7 (slow sample 1) |
-| wakeup_toggle | 1 | 12.2 | 12.2 (slow) |
-| powerdown | 1 | 10.6 | 10.6 (fast) |
-| settling | 2 | 10.4 | 5.4 (slow, -40 C) |
-| settling, signoff/integrator.toml | 1 | 4.3 | 4.3 (slow, 85 C) |
-| levelshift_delay | 40 | 3.3 | 0.1 |
-| planted fault clock_lead_resistor_short | 3 | 3.2 | |
-| command benches' own Python and model runs | | 2.1 | |
+| passband | 3 | 59.2 | 20.2 (slow) |
+| stopband | 3 | 49.2 | 16.8 (slow) |
+| wakeup, with the toggled wake-up at slow | 3 | 37.3 | 20.2 (slow) |
+| planted fault coupling_over_wrong_node (the ripple row's 20 samples again) | 20 | 33.6 | |
+| model_ripple | 20 | 29.6 | 1.6 (slow sample 10) |
+| thd | 1 | 25.6 | 25.6 (tt) |
+| noise | 3 | 18.1 | 6.3 (slow) |
+| stability | 6 | 15.6 | 3.0 (fast, -40 C) |
+| clockgen | 13 | 12.9 | 1.2 (fast sample 10) |
+| supply_ramps | 40 | 12.0 | 0.3 (slow sample 19) |
+| startup | 23 | 10.5 | 0.5 (slow sample 16) |
+| powerdown | 1 | 9.7 | 9.7 (fast) |
+| settling | 2 | 9.6 | 4.9 (slow, -40 C) |
+| planted fault clock_lead_resistor_short | 3 | 3.3 | |
+| levelshift_delay | 40 | 3.1 | 0.1 |
+| settling, signoff/integrator.toml | 1 | 2.9 | 2.9 (slow, 85 C) |
+| command benches' own Python and model runs | | 1.5 | |
 
-The runs sum to 423 CPU-minutes. The clean-clone CI run took 3857 s of wall time (64 minutes): 3208 s for the spec check of signoff/araleap.toml, 572 s for its planted faults, and signoff/integrator.toml beside them. Both configurations ended with SIGNOFF PASS. That misses the aim of 60 minutes.
+The runs sum to 334 CPU-minutes. The clean-clone CI run took 2826 s of wall time (47 minutes): 2316 s for the spec check of signoff/araleap.toml, 459 s for its planted faults, and signoff/integrator.toml beside them. Both configurations ended with SIGNOFF PASS. thd, the longest single run, started first and ended with the spec check, 38.6 minutes in; every other run had ended by 37.7 minutes.
 
-The machine ran slower during this run than earlier that day: the model's settling deck, alone on an otherwise idle machine, took 71 s before these runs and 118 s two hours later. The clean-clone run of ca56e22, on the faster machine and with the same decks except two that stopped there (design note "CI brought under an hour", Sec. 3), summed 332 CPU-minutes and took 3133 s, 2589 s of them for the spec check. The run of b2222e2 between them took 3864 s with 419 CPU-minutes. Against 11e69e7 (5534 s, 758 run-minutes of wall time), the wake-up decks now take 46 CPU-minutes with wakeup_toggle, against 179 run-minutes of wall time then. In this run thd, the longest single run, ended 51 minutes into the spec check and wakeup_toggle, which starts after the specification's rows, 53 minutes in.
+Against the run of 5e97857 (3857 s, 423 CPU-minutes), the THD deck stops at 23.1 us instead of 26.1 us and the stopband deck at 14.1 us instead of 16.1 us, because their tones now start after the integrators' release (design note "Tone onset and Hann-weighted reads"). The wakeup bench runs the toggled wake-up in the same run at slow, so that deck starts with the first runs instead of 38 minutes in, and the model's op-amp deck runs beside its settling deck, which takes its time, about a tenth of a ripple sample, off the planted faults' wall time. The machine was also faster than during that run: the model's settling deck, alone, took 90 s before this run against 118 s then and 71 s on the fastest morning, and the stopband deck, whose length fell by an eighth, took 27 % less CPU time. Scaled by the 20 % that the stopband deck suggests, this run would have taken about 57 minutes on the machine of the 5e97857 run. That figure is an estimate, not a run.
 
-A 2-core machine would need the sum under about 200 minutes to finish CI in 100 minutes; at 423 (or 332 on the faster machine) it would take about 210 (or 170) minutes. The three whole-filter transients of passband, stopband and thd hold 176 of the 423 minutes, 1.3 to 1.6 CPU-minutes per simulated microsecond with the extracted integrator; the model's block decks for the ripple row and its planted fault hold 75; the wake-up decks 46; the remainder is spread over the block benches and their mismatch samples. The whole-filter cost is set by the clock edges: about 230 of the 260 time points of each clock period lie within 10 ns of its two edges.
+A 2-core machine would need the sum under about 200 minutes to finish CI in 100 minutes; at 334 it would take about 170 minutes. The three whole-filter transients of passband, stopband and thd hold 134 of the 334 minutes, 1.1 to 1.2 CPU-minutes per simulated microsecond with the extracted integrator; the model's block decks for the ripple row and its planted fault hold 63; the wake-up decks 37; the remainder is spread over the block benches and their mismatch samples. The whole-filter cost is set by the clock edges: about 230 of the 260 time points of each clock period lie within 10 ns of its two edges.
 
-The changes of this round, each with the runs that show what it moved, are in the design notes "CI brought under an hour" and "Wake-up decks at reltol 1e-3 and a shorter settled window"; the earlier ones are in doc/notes/signoff_time_with_extracted_integrator.rst and doc/notes/tolerance_of_whole_filter_figures.rst.
+The changes of this round, each with the runs that show what it moved, are in the design notes "Tone onset and Hann-weighted reads" and "CI brought under an hour" (Sec. 5); the earlier ones are in doc/notes/signoff_time_with_extracted_integrator.rst, doc/notes/wakeup_decks_reltol_and_settled_window.rst and doc/notes/tolerance_of_whole_filter_figures.rst.
 
 ## 5 Layout of the repository
 
