@@ -43,7 +43,7 @@ The table below holds the figures of the specification's rows from a sign-off ru
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer, RTL in Icarus |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | 0.42 ns, 0.14 ns, 0 | | | flow, routed netlist |
 
-Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.32 ns wide, non-overlap gap 2.41 to 3.16 ns (2.39 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples. Both configurations end with SIGNOFF PASS in that run. The THD figure lies where the simulator's own error is of the same size, and it is known to about 2 dB (design note "Tone onset and Hann-weighted reads", Sec. 4). signoff/pending still lists, under the project's own keys, the agreement rows not yet shown to fail on a degraded copy, the wake-up decks' halved-reltol run, which stopped (design note "Wake-up decks at reltol 1e-3 and a shorter settled window"), and the findings R19 to R22, R24 and R25 of doc/design_review.rst, which are not built yet. The settling, wake-up, clock generator, noise and stability decks run with the tolerances and records of the design note "CI brought under an hour", and the stopband and THD decks with those of the design note "Tone onset and Hann-weighted reads". Every figure that they moved is listed there.
+Figures in parentheses lie at corners that the row does not hold. The project's own rows gave, in the same run: level-shifter delay 4.11 to 4.84 ns (40 mismatch samples, limit 62.5 ns), shifter rest after DVDD loss 1.65 to 2.13 us (limit 5 us), shifter standing current 22 to 37 nA (limit 100 nA), clock phases at least 59.32 ns wide, non-overlap gap 2.41 to 3.16 ns (2.39 ns at worst over 10 mismatch samples at fast) and bias start-up 0.128 to 0.139 us over 20 mismatch samples. Both configurations end with SIGNOFF PASS in that run. The THD figure lies where the simulator's own error is of the same size, and it is known to about 2 dB (design note "Tone onset and Hann-weighted reads", Sec. 4). signoff/pending still lists, under the project's own keys, the agreement rows not yet shown to fail on a degraded copy, the wake-up decks' halved-reltol run, which stopped (design note "Wake-up decks at reltol 1e-3 and a shorter settled window"), the records `make wakeup-record` and `make wakeup-crossings`, which exit 1 since the toggled wake-up became part of the wakeup bench, and the findings R19 to R22, R24 and R25 of doc/design_review.rst, which are not built yet. The settling, wake-up, clock generator, noise and stability decks run with the tolerances and records of the design note "CI brought under an hour", and the stopband and THD decks with those of the design note "Tone onset and Hann-weighted reads". Every figure that they moved is listed there.
 
 The passband bench runs one whole-filter transient with 300 kHz and 500 kHz tones, then the model's block benches and the real-number model at the same corner, and prints the gain, the power and the model's agreement at both tones (doc/notes/one_transient_for_gain_and_agreement.rst). Its record starts 3.5 us after release, where the ringing of the poles near the band edge after the start is still present. The gains are therefore read by fitting both tones together under a Hann weight, which the filter's sampled-data model puts within 0.005 dB of the steady-state gain at both tones; read with a rectangular window, as up to 5e97857, the same record read them 0.010 dB (300 kHz) and 0.023 dB (500 kHz) high, and that error counted into both agreement figures. The stopband and THD decks start their tones after the integrators' release with a smooth rise, which lets their records start earlier (design note "Tone onset and Hann-weighted reads").
 
