@@ -155,7 +155,7 @@ The table below gives the CPU time of each bench in the clean-clone sign-off run
 | settling, signoff/integrator.toml | 1 | 2.9 | 2.9 (slow, 85 C) |
 | command benches' own Python and model runs | | 1.5 | |
 
-The runs sum to 334 CPU-minutes. The clean-clone CI run took 2826 s of wall time (47 minutes): 2316 s for the spec check of signoff/araleap.toml, 459 s for its planted faults, and signoff/integrator.toml beside them. Both configurations ended with SIGNOFF PASS. thd, the longest single run, started first and ended with the spec check, 38.6 minutes in; every other run had ended by 37.7 minutes.
+The runs sum to 334 CPU-minutes. The clean-clone CI run took 2826 s of wall time (47 minutes): 2316 s for the spec check of signoff/araleap.toml, 459 s for its planted faults, and signoff/integrator.toml beside them. Both configurations ended with SIGNOFF PASS. thd, the longest single run, started first and ended with the spec check, 38.6 minutes in, and every other run had ended by 37.7 minutes. A later clean-clone run of 25d0d9a, which changed only a test and text, shared the machine with two other simulations for its first 25 minutes and took 3074 s (spec check 2637 s, planted faults 383 s), again with SIGNOFF PASS for both configurations.
 
 Against the run of 5e97857 (3857 s, 423 CPU-minutes), the THD deck stops at 23.1 us instead of 26.1 us and the stopband deck at 14.1 us instead of 16.1 us, because their tones now start after the integrators' release (design note "Tone onset and Hann-weighted reads"). The wakeup bench runs the toggled wake-up in the same run at slow, so that deck starts with the first runs instead of 38 minutes in, and the model's op-amp deck runs beside its settling deck, which takes its time, about a tenth of a ripple sample, off the planted faults' wall time. The machine was also faster than during that run: the model's settling deck, alone, took 90 s before this run against 118 s then and 71 s on the fastest morning, and the stopband deck, whose length fell by an eighth, took 27 % less CPU time. Scaled by the 20 % that the stopband deck suggests, this run would have taken about 57 minutes on the machine of the 5e97857 run. That figure is an estimate, not a run.
 
