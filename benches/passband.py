@@ -3,9 +3,7 @@
 # passband.py : gains, power and the model's agreement, one transient
 # ------------------------------------------------------------------------------
 
-import os
 import pathlib
-import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
@@ -15,20 +13,6 @@ from araleap import leapfrog, measure, model  # noqa: E402
 TONES_HZ = (300e3, 500e3)
 EDGE_HZ  = 580e3
 DECK     = model.ROOT / "benches" / "passband.sp"
-
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def supply_v(name="SIGNOFF_VDD"):
-    try:
-        return float(os.environ[name])
-    except KeyError:
-        raise model.ModelError(f"{name} is not set") from None
-    except ValueError:
-        raise model.ModelError(f"{name} is not a number: {os.environ[name]}") from None
 
 
 def transistor_gains_db(folder, vdd):
@@ -44,25 +28,25 @@ def main():
     seconds = {}
     try:
         header, netlist, folder = model.bench_inputs()
-        vdd = supply_v()
+        vdd = model.environment_number("SIGNOFF_VDD")
         network = leapfrog.design()
 
         # transistor transient
-        begin = child_seconds()
+        begin = model.child_seconds()
         log = model.run_deck(DECK, folder, header, netlist, minutes=90)
         power_mw = model.read_figures(log, ["power_mw"])["power_mw"]
         transistors = transistor_gains_db(folder, vdd)
-        seconds["transient"] = child_seconds() - begin
+        seconds["transient"] = model.child_seconds() - begin
 
         # block benches
-        begin = child_seconds()
+        begin = model.child_seconds()
         parameters, blocks = model.block_parameters(network, header, netlist, folder)
-        seconds["block decks"] = child_seconds() - begin
+        seconds["block decks"] = model.child_seconds() - begin
 
         # model
-        begin = child_seconds()
+        begin = model.child_seconds()
         gains = model.db(model.tone_gains(network, parameters, [*TONES_HZ, EDGE_HZ], folder / "model"))
-        seconds["model"] = child_seconds() - begin
+        seconds["model"] = model.child_seconds() - begin
         agreement = [model.error_db(gain, transistor) for gain, transistor in zip(gains, transistors)]
     except model.ModelError as error:
         print(f"passband: {error}", file=sys.stderr)

@@ -12,7 +12,6 @@
 import argparse
 import os
 import pathlib
-import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
@@ -24,20 +23,6 @@ DECKS = {
     "toggle": model.ROOT / "benches" / "wakeup_toggle.sp",
 }
 STDCELL_SPICE = pathlib.Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def environment_v(name):
-    try:
-        return float(os.environ[name])
-    except KeyError:
-        raise model.ModelError(f"{name} is not set") from None
-    except ValueError:
-        raise model.ModelError(f"{name} is not a number: {os.environ[name]}") from None
 
 
 def stdcell_spice():
@@ -73,7 +58,7 @@ def main(argv=None):
     printed = []
     try:
         header, netlist, folder = model.bench_inputs()
-        vdd, dvdd = environment_v("SIGNOFF_VDD"), environment_v("SIGNOFF_DVDD")
+        vdd, dvdd = model.environment_number("SIGNOFF_VDD"), model.environment_number("SIGNOFF_DVDD")
         corner = os.environ.get("SIGNOFF_CORNER")
         if not corner:
             raise model.ModelError("SIGNOFF_CORNER is not set")
@@ -84,9 +69,9 @@ def main(argv=None):
 
         runs = ["wakeup"] + (["toggle"] if corner in toggle_corners else [])
         for run in runs:
-            begin = child_seconds()
+            begin = model.child_seconds()
             figures = deck_figures(DECKS[run], folder, header, cells, vdd, dvdd)
-            seconds[run] = child_seconds() - begin
+            seconds[run] = model.child_seconds() - begin
             prefix = "" if run == "wakeup" else f"{run}_"
             printed += [(f"{prefix}{name}", value) for name, value in figures.items()]
     except model.ModelError as error:

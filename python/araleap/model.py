@@ -7,6 +7,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import time
@@ -278,6 +279,22 @@ def environment_file(name):
     if not value or not pathlib.Path(value).is_file():
         raise ModelError(f"{name} is not set to a file")
     return pathlib.Path(value)
+
+
+def environment_number(name):
+    """A number that signoff hands a command bench in the environment, such as SIGNOFF_VDD."""
+    try:
+        return float(os.environ[name])
+    except KeyError:
+        raise ModelError(f"{name} is not set") from None
+    except ValueError:
+        raise ModelError(f"{name} is not a number: {os.environ[name]}") from None
+
+
+def child_seconds():
+    """CPU seconds of every child process reaped so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def bench_inputs():
